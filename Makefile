@@ -23,12 +23,20 @@ CLASS_tapline_tap_1 := CORE WELLTAP
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIB_TT := build/lib/tapline_tt_1p20V_25C.lib
+LIB_SS := build/lib/tapline_ss_1p08V_125C.lib
+LIBERTY := $(LIB_TT) $(LIB_SS)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/doc/datasheets/%.md)
+SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)
 
-.PHONY: all setup cells lef views test unit signoff clean
+.PHONY: all setup cells lef extract lib verilog datasheets views test unit signoff clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup cells lef
+all: setup cells lef lib verilog datasheets
 
 setup: $(ENVIRONMENT)/.done
 
@@ -52,13 +60,41 @@ build/lef/%.lef: build/gds/%.gds scripts/write_lef.tcl
 	@mkdir -p build/lef
 	$(MAGIC) scripts/write_lef.tcl $* -class "$(CLASS_$*)" -gds $< -lef $@ $(PINS_$*) </dev/null
 
+# Extraction that characterisation and signoff share
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/tapline.toml
+	signoff extract signoff/tapline.toml
+
+# Liberty at tt and ss
+lib: $(LIBERTY)
+
+$(LIBERTY) &: $(EXTRACTED) $(LEF) $(DESCRIPTIONS) scripts/characterise.py tapline/characterise.py tapline/library.py tapline/logic.py signoff/tapline.limits.toml $(ENVIRONMENT)/.done
+	$(PYTHON) scripts/characterise.py $(CELLS) --corner tt --corner ss --output-dir build/lib
+
+# Verilog models and datasheets from the Liberty
+verilog: $(VERILOG)
+
+$(VERILOG) &: $(LIB_TT) scripts/write_verilog.py tapline/views.py tapline/liberty.py tapline/logic.py tapline/characterise.py
+	$(PYTHON) scripts/write_verilog.py --lib $(LIB_TT) --output-dir build/verilog $(CELLS)
+
+datasheets: $(DATASHEETS)
+
+$(DATASHEETS) &: $(LIBERTY) $(LEF) $(DESCRIPTIONS) scripts/write_datasheet.py tapline/views.py tapline/liberty.py tapline/logic.py tapline/characterise.py
+	$(PYTHON) scripts/write_datasheet.py --lib-tt $(LIB_TT) --lib-ss $(LIB_SS) --lef-dir build/lef --output-dir build/doc/datasheets $(CELLS)
+
 # Copy rebuilt views over the committed ones
-views: lef
+views: lef lib verilog datasheets
 	cp $(LEF) lef/
+	@mkdir -p lib verilog doc/datasheets
+	cp $(LIBERTY) lib/
+	cp $(VERILOG) verilog/
+	cp $(DATASHEETS) doc/datasheets/
 
 test:
 	@scripts/timed.sh setup $(MAKE) --no-print-directory setup
 	@scripts/timed.sh build $(MAKE) --no-print-directory cells lef
+	@scripts/timed.sh characterise $(MAKE) --no-print-directory lib verilog datasheets
 	@scripts/timed.sh unit $(MAKE) --no-print-directory unit
 	@scripts/timed.sh signoff $(MAKE) --no-print-directory signoff
 
@@ -69,4 +105,4 @@ signoff: all
 	signoff run signoff/tapline.toml
 
 clean:
-	rm -rf build/gds build/lef build/lclayout build/signoff build/extracted
+	rm -rf build/gds build/lef build/lclayout build/signoff build/extracted build/characterise build/lib build/verilog build/doc

@@ -1,0 +1,572 @@
+# Verilog models and datasheets from Liberty
+import os
+import re
+import tomllib
+from itertools import product
+from pathlib import Path
+
+from tapline.characterise import KIT, NOMINAL_LOAD_PF, NOMINAL_SLEW_NS
+from tapline.liberty import LibertyError, Table, read, timing
+from tapline.logic import Function, FunctionError
+
+# CoreSite
+SITE_WIDTH_UM = 0.48
+SITE_HEIGHT_UM = 3.78
+
+# Loads of the datasheet timing tables
+SHEET_LOADS_PF = (0.001, 0.004, 0.025)
+
+UNITS = (("time_unit", "1ns"), ("voltage_unit", "1V"), ("leakage_power_unit", "1pW"))
+THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
+              "output_threshold_pct_rise", "output_threshold_pct_fall",
+              "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+              "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall")
+
+# Kit Liberty file for each tapline corner name
+KIT_PROCESS = {"tt": "typ", "ss": "slow", "ff": "fast"}
+
+RUN = ("the characterisation run of `make lib` (scripts/characterise.py with ngspice "
+       "on the netlist that `signoff extract` writes)")
+
+
+class ViewError(Exception):
+    pass
+
+
+class Library:
+    """A Liberty file in the units that the views print."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.name = self.path.name
+        # Name the file in every message, because the tokenizer's messages give only a line
+        try:
+            self.group = read(self.path)
+        except LibertyError as error:
+            message = str(error)
+            raise ViewError(message if str(self.path) in message else f"{self.path}: {message}") from None
+        # Check the units that the figures are printed in
+        for key, unit in UNITS:
+            value = self.group.attributes.get(key)
+            if value is None or value.lower() != unit.lower():
+                raise ViewError(f"{self.name} gives {key} {value!r}, expected {unit}")
+        load = self.group.complex.get("capacitive_load_unit")
+        if not load or [value.strip().lower() for value in load[0]] != ["1", "pf"]:
+            raise ViewError(f"{self.name} gives capacitive_load_unit {load!r}, expected (1, pf)")
+
+    def cell(self, name):
+        found = self.group.children("cell", name)
+        if not found:
+            raise ViewError(f"cell {name} is not in {self.name}")
+        if len(found) > 1:
+            raise ViewError(f"cell {name} appears {len(found)} times in {self.name}")
+        return found[0]
+
+    def number(self, key):
+        try:
+            return self.group.number(key)
+        except LibertyError as error:
+            raise ViewError(f"{self.name}: {error}") from None
+
+
+def signal_pins(cell, source):
+    """Input and output pins in Liberty order."""
+    for kind in ("bus", "bundle"):
+        if cell.children(kind):
+            raise ViewError(f"cell {cell.name} in {source} has a {kind}, which the views cannot print")
+    pins = cell.children("pin")
+    for pin in pins:
+        direction = pin.attributes.get("direction")
+        if direction not in ("input", "output"):
+            raise ViewError(f"cell {cell.name} pin {pin.name} in {source} has direction {direction!r}, "
+                            f"expected input or output")
+    return pins
+
+
+def functions(cell, pins, source):
+    """Each output's function, checked against the cell's inputs."""
+    inputs = [pin.name for pin in pins if pin.attributes["direction"] == "input"]
+    found = {}
+    for pin in pins:
+        if pin.attributes["direction"] != "output":
+            continue
+        where = f"cell {cell.name} pin {pin.name} in {source}"
+        if "function" not in pin.attributes:
+            raise ViewError(f"{where} has no function")
+        try:
+            function = Function(pin.attributes["function"])
+        except FunctionError as error:
+            raise ViewError(f"{where}: {error}") from None
+        for name in function.inputs:
+            if name not in inputs:
+                raise ViewError(f"{where}: function uses {name}, which is not an input of the cell")
+        found[pin.name] = function
+    return found
+
+
+def arcs(cell, outputs, source):
+    """(output, related input, timing group) for every arc, in pin order."""
+    inputs = [pin.name for pin in cell.children("pin") if pin.attributes.get("direction") == "input"]
+    found = []
+    for output, function in outputs.items():
+        where = f"cell {cell.name} pin {output} in {source}"
+        related = set()
+        for group in cell.child("pin", output).children("timing"):
+            kind = group.attributes.get("timing_type", "combinational")
+            if kind != "combinational":
+                raise ViewError(f"{where} has a {kind} arc, which the views cannot print")
+            names = group.attributes.get("related_pin", "").split()
+            if not names:
+                raise ViewError(f"{where} has a timing group without related_pin")
+            for name in names:
+                if name not in inputs:
+                    raise ViewError(f"{where} has an arc from {name}, which is not an input of the cell")
+                found.append((output, name, group))
+                related.add(name)
+        for name in function.inputs:
+            if name not in related:
+                raise ViewError(f"{where} depends on {name} but has no arc from it")
+    return found
+
+
+def figure(group, kind, slew, load, where):
+    """One table value in the file's units; a missing table or a point past its range is an error."""
+    tables = group.children(kind)
+    if len(tables) != 1:
+        raise ViewError(f"{where} has {len(tables)} {kind} tables, expected one")
+    try:
+        return Table.from_group(tables[0]).lookup(slew, load)
+    except LibertyError as error:
+        raise ViewError(f"{where}, {kind}: {error}") from None
+
+
+def write_all(files):
+    """Write every file or none, through temporary names that are renamed once all are written."""
+    staged = []
+    try:
+        for path, text in files.items():
+            path = Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporary = path.with_name(f".{path.name}.partial")
+            staged.append((temporary, path))
+            temporary.write_text(text, encoding="utf-8")
+    except OSError as error:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+        raise ViewError(f"cannot write {path}: {error}") from None
+    for temporary, path in staged:
+        temporary.replace(path)
+    return [path for _, path in staged]
+
+
+# Verilog
+
+def verilog_model(library, name):
+    """A behavioural model with the nominal delays of each arc in its specify block."""
+    cell = library.cell(name)
+    pins = signal_pins(cell, library.name)
+    lines = [f"// Generated by scripts/write_verilog.py from {library.name}; do not edit",
+             "`timescale 1ns/1ps", "`celldefine"]
+    if not pins:
+        return "\n".join(lines + [f"module {name} ();", "endmodule", "`endcelldefine", ""])
+
+    # Look up every arc at the nominal point
+    outputs = functions(cell, pins, library.name)
+    paths = []
+    for output, related, group in arcs(cell, outputs, library.name):
+        where = f"cell {name} pin {output} from {related} in {library.name}"
+        rise = figure(group, "cell_rise", NOMINAL_SLEW_NS, NOMINAL_LOAD_PF, where)
+        fall = figure(group, "cell_fall", NOMINAL_SLEW_NS, NOMINAL_LOAD_PF, where)
+        paths.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+
+    # Print ports, functions and paths
+    lines.append(f"module {name} ({', '.join(pin.name for pin in pins)});")
+    lines += [f"  {pin.attributes['direction']} {pin.name};" for pin in pins]
+    lines.append("")
+    lines += [f"  assign {output} = {function.verilog()};" for output, function in outputs.items()]
+    lines += ["", "  specify", *paths, "  endspecify", "endmodule", "`endcelldefine", ""]
+    return "\n".join(lines)
+
+
+# Datasheets
+
+def kit_library_path(library):
+    """The kit's Liberty file at the corner of a tapline Liberty file, by the kit's naming."""
+    match = re.fullmatch(r"tapline_([a-z]+)_(\w+)\.lib", library.name)
+    if not match or match.group(1) not in KIT_PROCESS:
+        raise ViewError(f"cannot tell the kit corner of {library.name}, so give the kit's Liberty file "
+                        f"with --kit-lib-tt or --kit-lib-ss")
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    name = f"sg13g2_stdcell_{KIT_PROCESS[match.group(1)]}_{match.group(2)}.lib"
+    return root / KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / name
+
+
+def check_corner(library, kit):
+    """The kit's file must be at the same supply, temperature and thresholds as ours."""
+    for key, unit in (("nom_voltage", "V"), ("nom_temperature", "C")):
+        ours, theirs = library.number(key), kit.number(key)
+        if abs(ours - theirs) > 1e-6:
+            raise ViewError(f"{kit.name} is at {theirs:g} {unit} but {library.name} is at {ours:g} {unit}")
+    for key in THRESHOLDS:
+        ours, theirs = library.number(key), kit.number(key)
+        if ours != theirs:
+            raise ViewError(f"{key} is {theirs:g} in {kit.name} but {ours:g} in {library.name}")
+
+
+def read_description(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ViewError(f"cell description {path} does not exist")
+    try:
+        return tomllib.loads(path.read_text(encoding="utf-8"))
+    except tomllib.TOMLDecodeError as error:
+        raise ViewError(f"cell description {path} is not valid TOML: {error}") from None
+
+
+def lef_size(path, name):
+    """Width and height in um from the SIZE of a cell's LEF abstract."""
+    path = Path(path)
+    if not path.is_file():
+        raise ViewError(f"LEF {path} does not exist")
+    text = path.read_text()
+    macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$",
+                      text, re.MULTILINE | re.DOTALL)
+    if not macro:
+        raise ViewError(f"LEF {path} has no MACRO {name}")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.MULTILINE)
+    if not size:
+        raise ViewError(f"LEF {path} gives no SIZE for {name}")
+    return float(size.group(1)), float(size.group(2))
+
+
+def whole(value, what):
+    count = round(value)
+    if count < 1 or abs(value - count) > 1e-6:
+        raise ViewError(f"{what} is {value:.4f} sites, not a whole number")
+    return count
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + " --- |" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def picoseconds(value):
+    return f"{value * 1000:.0f}"
+
+
+def femtofarads(value):
+    return f"{value * 1000:.2f}"
+
+
+def femtojoules(value):
+    return f"{value * 1000:.1f}"
+
+
+def picowatts(value):
+    return f"{value:.1f}"
+
+
+def fact(group, key, where):
+    try:
+        return group.number(key)
+    except LibertyError as error:
+        raise ViewError(f"{where}: {error}") from None
+
+
+def states(pins, outputs):
+    """Every input state with the outputs it sets, as {pin: 0 or 1}."""
+    inputs = [pin.name for pin in pins if pin.attributes["direction"] == "input"]
+    found = []
+    for values in product((0, 1), repeat=len(inputs)):
+        state = dict(zip(inputs, values))
+        state.update({name: function(state) for name, function in outputs.items()})
+        found.append(state)
+    return found
+
+
+def leakage(cell, state, where):
+    """The leakage_power value whose when condition holds in a state."""
+    found = []
+    for group in cell.children("leakage_power"):
+        if "when" not in group.attributes:
+            continue
+        try:
+            holds = Function(group.attributes["when"])(state)
+        except FunctionError as error:
+            raise ViewError(f"{where}: leakage condition {group.attributes['when']!r}: {error}") from None
+        if holds:
+            found.append(group)
+    label = ", ".join(f"{name} = {value}" for name, value in state.items())
+    if len(found) != 1:
+        raise ViewError(f"{where} has {len(found)} leakage_power values for {label}, expected one")
+    return fact(found[0], "value", where)
+
+
+def energy(cell, output, related, where):
+    """Internal energy of a rising plus a falling output edge at the nominal point, in pJ."""
+    groups = [group for group in cell.child("pin", output).children("internal_power")
+              if group.attributes.get("related_pin") == related]
+    if len(groups) != 1:
+        raise ViewError(f"{where} has {len(groups)} internal_power groups from {related}, expected one")
+    return sum(figure(groups[0], kind, NOMINAL_SLEW_NS, NOMINAL_LOAD_PF, where)
+               for kind in ("rise_power", "fall_power"))
+
+
+def load_label(load):
+    return f"{load * 1000:g}"
+
+
+class Side:
+    """One cell, tapline's or the kit's, at every corner."""
+
+    def __init__(self, name, libraries):
+        self.name = name
+        self.libraries = libraries
+        self.cells = [library.cell(name) for library in libraries]
+
+    def where(self, index, pin=None, related=None):
+        text = f"cell {self.name}"
+        if pin:
+            text += f" pin {pin}"
+        if related:
+            text += f" from {related}"
+        return f"{text} in {self.libraries[index].name}"
+
+    def arc(self, index, output, related):
+        try:
+            return timing(self.cells[index], output, related)
+        except LibertyError as error:
+            raise ViewError(f"{self.libraries[index].name}: {error}") from None
+
+    def capacitance(self, pin):
+        return [femtofarads(fact(cell.child("pin", pin), "capacitance", self.where(index, pin)))
+                for index, cell in enumerate(self.cells)]
+
+
+class Sheet:
+    """A user-guide page of one cell, with the nearest kit cell beside it at every corner.
+
+    corners and kits are lists of (label, Library) in the same corner order. The kits are not read for a cell
+    that names no kit cell.
+    """
+
+    def __init__(self, name, corners, kits, description_path, lef_path):
+        self.name = name
+        self.labels = [label for label, _ in corners]
+        self.ours = Side(name, [library for _, library in corners])
+        self.first = self.ours.libraries[0]
+        self.description_path = description_path
+        self.lef_path = Path(lef_path)
+        self.description = read_description(description_path)
+
+        # Check the pins against every corner and the description
+        self.pins = signal_pins(self.ours.cells[0], self.first.name)
+        layout = [(pin.name, pin.attributes["direction"]) for pin in self.pins]
+        for index, cell in enumerate(self.ours.cells[1:], 1):
+            source = self.ours.libraries[index].name
+            other = [(pin.name, pin.attributes["direction"]) for pin in signal_pins(cell, source)]
+            if other != layout:
+                raise ViewError(f"cell {name} has pins {other} in {source} but {layout} in {self.first.name}")
+        self.outputs = functions(self.ours.cells[0], self.pins, self.first.name)
+        self.physical = not self.pins
+        if self.physical != bool(self.description.get("physical", False)):
+            raise ViewError(f"{description_path} and {self.first.name} disagree on whether {name} is physical")
+        described = sorted([*self.description.get("inputs", []), *self.description.get("outputs", {})])
+        if described != sorted(pin.name for pin in self.pins):
+            raise ViewError(f"{description_path} names pins {described} but {self.first.name} has "
+                            f"{sorted(pin.name for pin in self.pins)}")
+
+        # Find the nearest kit cell and its pins
+        self.kit = None
+        self.kit_pins = {}
+        self.kit_outputs = {}
+        if "kit_cell" in self.description:
+            self.kit_pins = self.description.get("kit_pins", {})
+            for pin in self.pins:
+                if not isinstance(self.kit_pins.get(pin.name), str):
+                    raise ViewError(f"{description_path} gives no kit pin for {name} pin {pin.name}")
+            self.kit = Side(self.description["kit_cell"], [library for _, library in kits])
+            for index, cell in enumerate(self.kit.cells):
+                present = {pin.name: pin.attributes.get("direction") for pin in cell.children("pin")}
+                for pin in self.pins:
+                    direction = pin.attributes["direction"]
+                    if present.get(self.kit_pins[pin.name]) != direction:
+                        raise ViewError(f"{self.kit.where(index)} has no {direction} pin "
+                                        f"{self.kit_pins[pin.name]} for {name} pin {pin.name}")
+            kit_cell = self.kit.cells[0]
+            self.kit_outputs = functions(kit_cell, signal_pins(kit_cell, self.kit.libraries[0].name),
+                                         self.kit.libraries[0].name)
+        elif not self.physical:
+            raise ViewError(f"{description_path} names no kit_cell for {name}")
+
+    def source(self):
+        """The sentence that names the runs behind the figures."""
+        text = f"The tapline figures come from {RUN}"
+        if self.kit:
+            files = " and ".join(f"`{library.name}`" for library in self.kit.libraries)
+            text += f", and the kit figures are read or interpolated from {files}"
+        return text + "."
+
+    def text(self):
+        lines = self.title() + self.function() + self.pin_table() + self.size()
+        if not self.physical:
+            lines += self.timing() + self.leakage() + self.energy()
+        return "\n".join(lines).rstrip("\n") + "\n"
+
+    def title(self):
+        files = ", ".join(library.name for library in self.ours.libraries)
+        lines = [f"<!-- Generated by scripts/write_datasheet.py from {files} and {self.description_path}; "
+                 f"do not edit -->", f"# {self.name}", ""]
+        text = self.description.get("description", "").strip()
+        if not text:
+            raise ViewError(f"{self.description_path} has no description")
+        lines += [text.rstrip(".") + ".", ""]
+        corners = [f"the {label} corner ({library.number('nom_voltage'):g} V, "
+                   f"{library.number('nom_temperature'):g} °C)" for label, library in zip(self.labels,
+                                                                                           self.ours.libraries)]
+        lines.append(f"Figures are given at {' and '.join(corners)}.")
+        if self.kit:
+            lines.append(f"Every table sets the figures of `{self.kit.name}`, the nearest kit cell, beside those "
+                         f"of `{self.name}` at the same corner, so you can compare the two directly.")
+            lines.append(self.source())
+        else:
+            lines.append("The kit has no such cell, because its cells carry their own ties.")
+        return lines + [""]
+
+    def function(self):
+        lines = ["## Function", ""]
+        if self.physical:
+            return lines + [f"`{self.name}` is a physical cell with no signal pins, so it has no timing, energy "
+                            f"or leakage figures.", ""]
+        lines += ["```", *(f"{output} = {function.text}" for output, function in self.outputs.items()), "```", ""]
+        used = dict.fromkeys(self.kit_pins[output] for output in self.outputs)
+        equations = " and ".join(f"`{output} = {self.kit_outputs[output].text}`" for output in used)
+        return lines + [f"`{self.kit.name}` gives {equations}.", ""]
+
+    def pin_table(self):
+        lines = ["## Pins", ""]
+        supplies = [(group.name, group.attributes.get("pg_type", "").replace("_", " "))
+                    for group in self.ours.cells[0].children("pg_pin")]
+        if self.physical:
+            return lines + table(["Pin", "Type"], [[pin, kind] for pin, kind in supplies]) + [""]
+
+        # Tabulate signal pins, capacitance for inputs only
+        rows = []
+        for pin in self.pins:
+            kit_pin = self.kit_pins[pin.name]
+            if pin.name in self.outputs:
+                rows.append([pin.name, "output", self.outputs[pin.name].text, *["–"] * len(self.labels),
+                             kit_pin, *["–"] * len(self.labels)])
+            else:
+                rows.append([pin.name, "input", "–", *self.ours.capacitance(pin.name),
+                             kit_pin, *self.kit.capacitance(kit_pin)])
+        header = ["Pin", "Direction", "Function", *(f"{label} (fF)" for label in self.labels),
+                  "Kit pin", *(f"Kit {label} (fF)" for label in self.labels)]
+        lines += table(header, rows) + [""]
+        lines += ["The figures are pin capacitance, and a dash marks one that does not apply to the pin.", ""]
+        if supplies:
+            lines += ["The supply pins are " + " and ".join(f"{pin} ({kind})" for pin, kind in supplies) + ".", ""]
+        return lines
+
+    def size(self):
+        width, height = lef_size(self.lef_path, self.name)
+        sites = whole(width / SITE_WIDTH_UM, f"the width of {self.name}") * whole(
+            height / SITE_HEIGHT_UM, f"the height of {self.name}")
+
+        # Check the Liberty area against the LEF at every corner
+        areas = [fact(cell, "area", self.ours.where(index)) for index, cell in enumerate(self.ours.cells)]
+        for index, area in enumerate(areas):
+            if abs(area - width * height) > 1e-3:
+                raise ViewError(f"{self.ours.where(index)} gives area {area:g} um^2 but {self.lef_path} "
+                                f"gives {width * height:g} um^2")
+
+        header = ["", f"`{self.name}`"]
+        rows = [["Area (µm²)", f"{areas[0]:.2f}"], ["Size (sites)", str(sites)]]
+        note = (f"A site is the kit's CoreSite, {SITE_WIDTH_UM:g} µm by {SITE_HEIGHT_UM:g} µm. The tapline size "
+                f"comes from the LEF abstract `{self.lef_path.name}`.")
+        if self.kit:
+            kit_area = fact(self.kit.cells[0], "area", self.kit.where(0))
+            header.append(f"`{self.kit.name}`")
+            rows[0].append(f"{kit_area:.2f}")
+            rows[1].append(str(whole(kit_area / (SITE_WIDTH_UM * SITE_HEIGHT_UM), f"the area of {self.kit.name}")))
+            note += " The kit size is its area over the area of a site."
+        return ["## Size", "", *table(header, rows), "", note, ""]
+
+    def timing(self):
+        threshold = {key: self.first.number(key) for key in THRESHOLDS}
+        for rise, fall in zip(THRESHOLDS[::2], THRESHOLDS[1::2]):
+            if threshold[rise] != threshold[fall]:
+                raise ViewError(f"{self.first.name} gives {rise} {threshold[rise]:g} but {fall} "
+                                f"{threshold[fall]:g}, and the datasheet quotes one threshold for both edges")
+        lines = ["## Timing", ""]
+        lines += [f"Every figure is at an input slew of {picoseconds(NOMINAL_SLEW_NS)} ps. Delays run from "
+                  f"{threshold['input_threshold_pct_rise']:g} % of the input swing to "
+                  f"{threshold['output_threshold_pct_rise']:g} % of the output swing, and transitions from "
+                  f"{threshold['slew_lower_threshold_pct_rise']:g} % to "
+                  f"{threshold['slew_upper_threshold_pct_rise']:g} % of the output swing. The "
+                  f"{load_label(NOMINAL_LOAD_PF)} fF load is about one chain hop of the delay macro, and it is "
+                  f"the point that the Verilog models quote.", ""]
+        for output, related, _ in arcs(self.ours.cells[0], self.outputs, self.first.name):
+            kit_output, kit_related = self.kit_pins[output], self.kit_pins[related]
+            lines += [f"### {related} to {output}", "",
+                      f"The kit figures are those of `{self.kit.name}` from {kit_related} to {kit_output}.", ""]
+            for title, rise, fall in (("Delay", "cell_rise", "cell_fall"),
+                                      ("Transition", "rise_transition", "fall_transition")):
+                rows = []
+                for index, label in enumerate(self.labels):
+                    ours = self.ours.arc(index, output, related)
+                    kit = self.kit.arc(index, kit_output, kit_related)
+                    for load in SHEET_LOADS_PF:
+                        row = [label, load_label(load)]
+                        for kind in (rise, fall):
+                            row.append(picoseconds(figure(ours, kind, NOMINAL_SLEW_NS, load,
+                                                          self.ours.where(index, output, related))))
+                            row.append(picoseconds(figure(kit, kind, NOMINAL_SLEW_NS, load,
+                                                          self.kit.where(index, kit_output, kit_related))))
+                        rows.append(row)
+                header = ["Corner", "Load (fF)", f"{title} rise (ps)", "Kit rise (ps)",
+                          f"{title} fall (ps)", "Kit fall (ps)"]
+                lines += table(header, rows) + [""]
+        return lines
+
+    def leakage(self):
+        kit_functions = {self.kit_pins[output]: self.kit_outputs[self.kit_pins[output]] for output in self.outputs}
+        rows = []
+        for state in states(self.pins, self.outputs):
+            inputs = {pin: value for pin, value in state.items() if pin not in self.outputs}
+            kit_state = {self.kit_pins[pin]: value for pin, value in inputs.items()}
+            kit_state.update({pin: function(kit_state) for pin, function in kit_functions.items()})
+            rows.append([", ".join(f"{pin} = {value}" for pin, value in inputs.items()),
+                         *(picowatts(leakage(cell, state, self.ours.where(index)))
+                           for index, cell in enumerate(self.ours.cells)),
+                         *(picowatts(leakage(cell, kit_state, self.kit.where(index)))
+                           for index, cell in enumerate(self.kit.cells))])
+        rows.append(["Cell", *(picowatts(fact(cell, "cell_leakage_power", side.where(index)))
+                               for side in (self.ours, self.kit) for index, cell in enumerate(side.cells))])
+        header = ["Input state", *(f"{label} (pW)" for label in self.labels),
+                  *(f"Kit {label} (pW)" for label in self.labels)]
+        return ["## Leakage", "", *table(header, rows), "",
+                "The kit cell is set to the same state on the pins that stand for the tapline inputs. The cell row "
+                "is the cell_leakage_power of each file.", ""]
+
+    def energy(self):
+        rows = []
+        for output, related, _ in arcs(self.ours.cells[0], self.outputs, self.first.name):
+            kit_output, kit_related = self.kit_pins[output], self.kit_pins[related]
+            rows.append([output, related,
+                         *(femtojoules(energy(cell, output, related, self.ours.where(index, output)))
+                           for index, cell in enumerate(self.ours.cells)),
+                         *(femtojoules(energy(cell, kit_output, kit_related, self.kit.where(index, kit_output)))
+                           for index, cell in enumerate(self.kit.cells))])
+        header = ["Output", "From", *(f"{label} (fJ)" for label in self.labels),
+                  *(f"Kit {label} (fJ)" for label in self.labels)]
+        note = (f"Each figure is the internal energy of one rising and one falling output edge, added, at an input "
+                f"slew of {picoseconds(NOMINAL_SLEW_NS)} ps and a load of {load_label(NOMINAL_LOAD_PF)} fF. It "
+                f"leaves out the energy that charges the load itself, so you must add C V² for every rising edge.")
+        related = [row[1] for row in rows]
+        if len(related) != len(set(related)):
+            note += (" Where one input drives several outputs, each output's figure holds the energy of the whole "
+                     "cell for that input's edges, so count only one of them.")
+        return ["## Energy", "", *table(header, rows), "", note, ""]
