@@ -130,7 +130,7 @@ The smaller points of the first review changed the plan as follows.
 Second review
 -------------
 
-A second review raised three cases against the plan (issue 6). The first two
+A second review raised three cases against the plan. The first two
 were run as short schematic-level ngspice decks on the kit's models. The decks
 are in ``studies/review``, and ``studies/review/run.sh`` runs them in
 ``build/studies/review`` and prints every result line. Each figure below names

@@ -78,15 +78,19 @@ class Result:
     leakage: list
 
 
-def read_corners(path):
-    """Corners of the locked limits file, by name."""
+def read_toml(path, what):
     path = Path(path)
     if not path.is_file():
-        raise CharacteriseError(f"limits file {path} does not exist")
+        raise CharacteriseError(f"{what} {path} does not exist")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text(encoding="utf-8"))
     except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"limits file {path} is not valid TOML: {error}") from None
+        raise CharacteriseError(f"{what} {path} is not valid TOML: {error}") from None
+
+
+def read_corners(path):
+    """Corners of the locked limits file, by name."""
+    data = read_toml(path, "limits file")
     if data.get("kit") != KIT:
         raise CharacteriseError(f"limits file {path} names kit {data.get('kit')!r}; tapline is characterised on {KIT} only")
     corners = {}
@@ -112,12 +116,7 @@ def subckt_ports(netlist, name):
 def read_cell(description, netlist):
     """A cell's pins and functions from its description file and its netlist's port order."""
     description = Path(description)
-    if not description.is_file():
-        raise CharacteriseError(f"cell description {description} does not exist")
-    try:
-        data = tomllib.loads(description.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"cell description {description} is not valid TOML: {error}") from None
+    data = read_toml(description, "cell description")
     unknown = sorted(set(data) - DESCRIPTION_KEYS)
     if unknown:
         raise CharacteriseError(f"cell description {description} has unknown keys: {', '.join(unknown)}")

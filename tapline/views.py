@@ -1,11 +1,10 @@
 # Verilog models and datasheets from Liberty
 import os
 import re
-import tomllib
 from itertools import product
 from pathlib import Path
 
-from tapline.characterise import KIT, NOMINAL_LOAD_PF, NOMINAL_SLEW_NS
+from tapline.characterise import KIT, NOMINAL_LOAD_PF, NOMINAL_SLEW_NS, CharacteriseError, read_toml
 from tapline.liberty import LibertyError, Table, read, timing
 from tapline.logic import Function, FunctionError
 
@@ -214,13 +213,10 @@ def check_corner(library, kit):
 
 
 def read_description(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ViewError(f"cell description {path} does not exist")
     try:
-        return tomllib.loads(path.read_text(encoding="utf-8"))
-    except tomllib.TOMLDecodeError as error:
-        raise ViewError(f"cell description {path} is not valid TOML: {error}") from None
+        return read_toml(path, "cell description")
+    except CharacteriseError as error:
+        raise ViewError(str(error)) from None
 
 
 def lef_size(path, name):
@@ -426,7 +422,8 @@ class Sheet:
         corners = [f"the {label} corner ({library.number('nom_voltage'):g} V, "
                    f"{library.number('nom_temperature'):g} °C)" for label, library in zip(self.labels,
                                                                                            self.ours.libraries)]
-        lines.append(f"Figures are given at {' and '.join(corners)}.")
+        if not self.physical:
+            lines.append(f"Figures are given at {' and '.join(corners)}.")
         if self.kit:
             lines.append(f"Every table sets the figures of `{self.kit.name}`, the nearest kit cell, beside those "
                          f"of `{self.name}` at the same corner, so you can compare the two directly.")

@@ -72,11 +72,11 @@ Each table has 5 input slews (0.02 to 1 ns) by 5 loads (1 to 60 fF). The loads c
 
 A cell with two outputs (`tapline_dly_1`) is measured with the other output unloaded, and each output's energy table holds the whole cell's energy for an input edge. `signoff`'s arcs check compares energy the same way.
 
-Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the two leaves that is 6 runs, about 35 s of wall time on 8 cores.
+Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the two leaves that is 6 runs, which took 36 s of wall time on 8 cores in a CI run on a clean clone.
 
 `scripts/write_verilog.py` writes `verilog/CELL.v` from the tt Liberty, with `specify` delays taken at 60 ps and 4 fF. `scripts/write_datasheet.py` writes the one-page datasheets in `doc/datasheets/` from both Liberty files, each beside the nearest kit cell at the same corner.
 
-The issue asked for a maintained characteriser first. lctime is not served by the package registry here (it answered 403), so CharLib 1.0.0, the nearest one that is served, was tried on `tapline_dly_1` at tt. It crashed before writing a table, because the PySpice it installs with hands no `.meas` results back. With a local wrapper it wrote tables whose delays were 11 to 13% fast, because it takes the table slew as a 0 to 100% ramp, and its input capacitance (an AC sweep at 0 V) was 1.45 times lower than the charge over the swing. It also leaves the second output floating and writes no energy tables. The project therefore uses its own characteriser.
+A maintained characteriser was tried first. lctime is not served by the package registry here (it answered 403), so CharLib 1.0.0, the nearest one that is served, was tried on `tapline_dly_1` at tt. It crashed before writing a table, because the PySpice it installs with hands no `.meas` results back. With a local wrapper it wrote tables whose delays were 11 to 13% fast, because it takes the table slew as a 0 to 100% ramp, and its input capacitance (an AC sweep at 0 V) was 1.45 times lower than the charge over the swing. It also leaves the second output floating and writes no energy tables. The project therefore uses its own characteriser.
 
 ## Layout
 

@@ -3,7 +3,6 @@
 
 Tap and end cell that ties VDD to the NWell and VSS to the substrate.
 
-Figures are given at the tt corner (1.2 V, 25 °C) and the ss corner (1.08 V, 125 °C).
 The kit has no such cell, because its cells carry their own ties.
 
 ## Function
