@@ -16,8 +16,8 @@ def library_name(corner):
     return f"tapline_{corner.name}_{voltage}V_{temperature}C"
 
 
-def lef_area(path, cell):
-    """Cell area in um^2 from the SIZE of its LEF abstract."""
+def lef_size(path, cell):
+    """Width and height in um from the SIZE of a cell's LEF abstract."""
     path = Path(path)
     if not path.is_file():
         raise CharacteriseError(f"LEF {path} does not exist")
@@ -28,7 +28,13 @@ def lef_area(path, cell):
     size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.MULTILINE)
     if not size:
         raise CharacteriseError(f"LEF {path} gives no SIZE for {cell}")
-    return float(size.group(1)) * float(size.group(2))
+    return float(size.group(1)), float(size.group(2))
+
+
+def lef_area(path, cell):
+    """Cell area in um^2 from its LEF abstract."""
+    width, height = lef_size(path, cell)
+    return width * height
 
 
 def number(value):

@@ -5,6 +5,7 @@ from itertools import product
 from pathlib import Path
 
 from tapline.characterise import KIT, NOMINAL_LOAD_PF, NOMINAL_SLEW_NS, CharacteriseError, read_toml
+from tapline.library import lef_size as read_lef_size
 from tapline.liberty import LibertyError, Table, read, timing
 from tapline.logic import Function, FunctionError
 
@@ -220,19 +221,10 @@ def read_description(path):
 
 
 def lef_size(path, name):
-    """Width and height in um from the SIZE of a cell's LEF abstract."""
-    path = Path(path)
-    if not path.is_file():
-        raise ViewError(f"LEF {path} does not exist")
-    text = path.read_text()
-    macro = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$",
-                      text, re.MULTILINE | re.DOTALL)
-    if not macro:
-        raise ViewError(f"LEF {path} has no MACRO {name}")
-    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", macro.group(1), re.MULTILINE)
-    if not size:
-        raise ViewError(f"LEF {path} gives no SIZE for {name}")
-    return float(size.group(1)), float(size.group(2))
+    try:
+        return read_lef_size(path, name)
+    except CharacteriseError as error:
+        raise ViewError(str(error)) from None
 
 
 def whole(value, what):

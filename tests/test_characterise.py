@@ -427,3 +427,19 @@ def test_run_of_a_broken_deck(tmp_path):
         return
     with pytest.raises(CharacteriseError):
         parse_results(output, ("x",), 1, 1)
+
+
+# LEF size
+
+def test_lef_area_and_bad_abstracts(tmp_path):
+    from tapline.library import lef_area
+    path = tmp_path / "cell.lef"
+    path.write_text("MACRO tapline_dly_1\n  SIZE 4.320 BY 3.780 ;\nEND tapline_dly_1\n")
+    assert lef_area(path, "tapline_dly_1") == pytest.approx(16.3296)
+    with pytest.raises(CharacteriseError, match="has no MACRO tapline_tap_1"):
+        lef_area(path, "tapline_tap_1")
+    path.write_text("MACRO tapline_dly_1\n  SIZE 4.320 ;\nEND tapline_dly_1\n")
+    with pytest.raises(CharacteriseError, match="gives no SIZE"):
+        lef_area(path, "tapline_dly_1")
+    with pytest.raises(CharacteriseError, match="does not exist"):
+        lef_area(tmp_path / "none.lef", "tapline_dly_1")
