@@ -12,14 +12,16 @@ KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
 # Cells and how they are made
 GENERATED := tapline_dly_1
-DRAWN := tapline_tap_1
+DRAWN := tapline_tap_1 tapline_mux4_1
 CELLS := $(GENERATED) $(DRAWN)
 
 # LEF pins in schematic port order, with Magic's pin classes
 PINS_tapline_dly_1 := A:input T:output VDD VSS Y:output
 PINS_tapline_tap_1 := VDD VSS
+PINS_tapline_mux4_1 := D0:input D1:input D2:input D3:input S0:input S1:input VDD VSS Y:output
 CLASS_tapline_dly_1 := CORE
 CLASS_tapline_tap_1 := CORE WELLTAP
+CLASS_tapline_mux4_1 := CORE
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -36,7 +38,7 @@ DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: setup cells lef lib verilog datasheets
+all: setup cells lef lib verilog datasheets block
 
 setup: $(ENVIRONMENT)/.done
 
@@ -52,7 +54,7 @@ $(GENERATED:%=build/gds/%.gds): build/gds/%.gds: cells/$$*/$$*.cdl cells/$$*/$$*
 	PATH=$(abspath $(ENVIRONMENT))/bin:$$PATH $(PYTHON) scripts/lclayout_leaf.py $* --output-dir build/gds
 
 # Drawn leaves
-$(DRAWN:%=build/gds/%.gds): build/gds/%.gds: cells/$$*/$$*.py tapline/row.py tapline/rules.py
+$(DRAWN:%=build/gds/%.gds): build/gds/%.gds: cells/$$*/$$*.py cells/$$*/$$*.cdl tapline/row.py tapline/rules.py tapline/stick.py tapline/finish.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd output=$@
 
@@ -91,10 +93,27 @@ views: lef lib verilog datasheets
 	cp $(VERILOG) verilog/
 	cp $(DATASHEETS) doc/datasheets/
 
+# Routed block
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_DIR := build/block
+BLOCK_RESULTS := $(BLOCK_DIR)/results/ihp-sg13g2/tapline_block/base
+BLOCK := $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
+FLOW_FILES := flow/config.mk flow/tapline_block.v flow/constraint.sdc flow/tapcell.tcl flow/pdn.tcl
+
+.PHONY: block
+
+block: $(BLOCK)
+
+# Start from an empty run folder, because the flow's own make does not track a changed configuration
+$(BLOCK) &: $(GDS) $(LEF) $(LIBERTY) $(FLOW_FILES)
+	rm -rf $(BLOCK_DIR)
+	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) FLOW_HOME=$(FLOW_HOME)
+
 test:
 	@scripts/timed.sh setup $(MAKE) --no-print-directory setup
 	@scripts/timed.sh build $(MAKE) --no-print-directory cells lef
 	@scripts/timed.sh characterise $(MAKE) --no-print-directory lib verilog datasheets
+	@scripts/timed.sh block $(MAKE) --no-print-directory block
 	@scripts/timed.sh unit $(MAKE) --no-print-directory unit
 	@scripts/timed.sh signoff $(MAKE) --no-print-directory signoff
 
@@ -105,4 +124,4 @@ signoff: all
 	signoff run signoff/tapline.toml
 
 clean:
-	rm -rf build/gds build/lef build/lclayout build/signoff build/extracted build/characterise build/lib build/verilog build/doc
+	rm -rf build/gds build/lef build/lclayout build/signoff build/extracted build/characterise build/lib build/verilog build/doc build/block

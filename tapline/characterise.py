@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from tapline.logic import Function, arcs
+from tapline.logic import Function, arcs, distinct_states
 
 # Table grid, shared by every cell of the library
 SLEWS_NS = (0.02, 0.06, 0.15, 0.4, 1.0)
@@ -25,6 +25,10 @@ SLEW_HIGH = 0.8
 
 # Input edges start after this, in ns
 START_NS = 0.1
+
+# Cap the time step at 5 ps: 1 ps ran four times longer on tapline_mux4_1 and moved its fastest
+# transition by 0.6%
+TIME_STEP_PS = 5
 
 # An output must end each edge within this share of its rail
 SETTLE_SHARE = 0.02
@@ -197,7 +201,7 @@ def timing_deck(cell, corner, netlist, output, related, state, high):
                 f"alterparam hold={hold:.6g}n",
                 f"alterparam load={load * 1000:.6g}f",
                 "reset",
-                f"tran 1p {end + 0.05:.6g}n",
+                f"tran {TIME_STEP_PS:g}p {end + 0.05:.6g}n",
                 f"meas tran delay_first trig v({related}) val={vdd * DELAY_THRESHOLD:g} rise=1 "
                 f"targ v({output}) val={vdd * DELAY_THRESHOLD:g} {out_first}=1",
                 f"meas tran delay_second trig v({related}) val={vdd * DELAY_THRESHOLD:g} fall=1 "
@@ -413,7 +417,7 @@ def plan(cell, corner, netlist, workspace):
         return jobs
     for output, function in cell.outputs.items():
         for related, (sense, states) in arcs(function, cell.inputs).items():
-            for state, high in states:
+            for state, high in distinct_states(function, related, states):
                 label = "_".join(f"{name}{value}" for name, value in sorted(state.items())) or "none"
                 deck = timing_deck(cell, corner, netlist, output, related, state, high)
                 jobs.append(((output, related, sense, label, state, high), workspace / f"{output}_{related}_{label}", deck))

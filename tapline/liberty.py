@@ -197,9 +197,11 @@ def _segment(axis, value):
 
 
 def timing(cell, output, related):
-    """The timing group of an output pin for one related input."""
+    """The timing group of an output pin for one related input, the default one where states have their own."""
     pin = cell.child("pin", output)
     found = [group for group in pin.children("timing") if group.attributes.get("related_pin") == related]
+    if len(found) > 1:
+        found = [group for group in found if "when" not in group.attributes]
     if len(found) != 1:
         raise LibertyError(f"cell {cell.name} pin {output} has {len(found)} timing groups for {related}")
     return found[0]

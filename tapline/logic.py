@@ -159,6 +159,30 @@ def arcs(function, inputs):
     return found
 
 
+def distinct_states(function, related, states):
+    """One side state for each set that differs only in inputs the output ignores there.
+
+    Each high side input is lowered in turn where that changes the output for neither value of the
+    related input, so a multiplexer's data input is run once, not once for every value of the
+    unselected data inputs.
+    """
+    found = []
+    seen = set()
+    for state, high in states:
+        kept = dict(state)
+        for name in sorted(kept):
+            if not kept[name]:
+                continue
+            lowered = {**kept, name: 0}
+            if all(function({**lowered, related: level}) == function({**kept, related: level}) for level in (0, 1)):
+                kept = lowered
+        key = tuple(sorted(kept.items()))
+        if key not in seen:
+            seen.add(key)
+            found.append((kept, high))
+    return found
+
+
 def when(state):
     """A Liberty when condition for a side state, or '' for none."""
     return "&".join(name if value else f"!{name}" for name, value in sorted(state.items()))

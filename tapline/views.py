@@ -15,6 +15,7 @@ SITE_HEIGHT_UM = 3.78
 
 # Loads of the datasheet timing tables
 SHEET_LOADS_PF = (0.001, 0.004, 0.025)
+MAX_LEAKAGE_ROWS = 8
 
 UNITS = (("time_unit", "1ns"), ("voltage_unit", "1V"), ("leakage_power_unit", "1pW"))
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -293,9 +294,12 @@ def leakage(cell, state, where):
 
 
 def energy(cell, output, related, where):
-    """Internal energy of a rising plus a falling output edge at the nominal point, in pJ."""
+    """Internal energy of a rising plus a falling output edge at the nominal point, in pJ, from the
+    default group where states have their own."""
     groups = [group for group in cell.child("pin", output).children("internal_power")
               if group.attributes.get("related_pin") == related]
+    if len(groups) > 1:
+        groups = [group for group in groups if "when" not in group.attributes]
     if len(groups) != 1:
         raise ViewError(f"{where} has {len(groups)} internal_power groups from {related}, expected one")
     return sum(figure(groups[0], kind, NOMINAL_SLEW_NS, NOMINAL_LOAD_PF, where)
@@ -497,48 +501,63 @@ class Sheet:
                   f"{threshold['slew_upper_threshold_pct_rise']:g} % of the output swing. The "
                   f"{load_label(NOMINAL_LOAD_PF)} fF load is about one chain hop of the delay macro, and it is "
                   f"the point that the Verilog models quote.", ""]
-        for output, related, _ in arcs(self.ours.cells[0], self.outputs, self.first.name):
-            kit_output, kit_related = self.kit_pins[output], self.kit_pins[related]
-            lines += [f"### {related} to {output}", "",
-                      f"The kit figures are those of `{self.kit.name}` from {kit_related} to {kit_output}.", ""]
-            for title, rise, fall in (("Delay", "cell_rise", "cell_fall"),
-                                      ("Transition", "rise_transition", "fall_transition")):
-                rows = []
+        for output in self.outputs:
+            kit_output = self.kit_pins[output]
+            rows = []
+            for name, related, _ in arcs(self.ours.cells[0], self.outputs, self.first.name):
+                if name != output:
+                    continue
+                kit_related = self.kit_pins[related]
                 for index, label in enumerate(self.labels):
                     ours = self.ours.arc(index, output, related)
                     kit = self.kit.arc(index, kit_output, kit_related)
                     for load in SHEET_LOADS_PF:
-                        row = [label, load_label(load)]
-                        for kind in (rise, fall):
+                        row = [related, label, load_label(load)]
+                        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                             row.append(picoseconds(figure(ours, kind, NOMINAL_SLEW_NS, load,
                                                           self.ours.where(index, output, related))))
                             row.append(picoseconds(figure(kit, kind, NOMINAL_SLEW_NS, load,
                                                           self.kit.where(index, kit_output, kit_related))))
                         rows.append(row)
-                header = ["Corner", "Load (fF)", f"{title} rise (ps)", "Kit rise (ps)",
-                          f"{title} fall (ps)", "Kit fall (ps)"]
-                lines += table(header, rows) + [""]
+            header = ["From", "Corner", "Load (fF)", "Rise (ps)", "Kit", "Fall (ps)", "Kit",
+                      "Rise transition (ps)", "Kit", "Fall transition (ps)", "Kit"]
+            pairs = ", ".join(f"{related} to {self.kit_pins[related]}" for name, related, _ in
+                              arcs(self.ours.cells[0], self.outputs, self.first.name) if name == output)
+            lines += [f"### To {output}", "",
+                      f"The kit columns are those of `{self.kit.name}` to {kit_output}, from the pins that stand for "
+                      f"the tapline inputs ({pairs}).", "", *table(header, rows), ""]
         return lines
 
     def leakage(self):
         kit_functions = {self.kit_pins[output]: self.kit_outputs[self.kit_pins[output]] for output in self.outputs}
-        rows = []
+        ours = []
+        kits = []
+        labels = []
         for state in states(self.pins, self.outputs):
             inputs = {pin: value for pin, value in state.items() if pin not in self.outputs}
             kit_state = {self.kit_pins[pin]: value for pin, value in inputs.items()}
             kit_state.update({pin: function(kit_state) for pin, function in kit_functions.items()})
-            rows.append([", ".join(f"{pin} = {value}" for pin, value in inputs.items()),
-                         *(picowatts(leakage(cell, state, self.ours.where(index)))
-                           for index, cell in enumerate(self.ours.cells)),
-                         *(picowatts(leakage(cell, kit_state, self.kit.where(index)))
-                           for index, cell in enumerate(self.kit.cells))])
-        rows.append(["Cell", *(picowatts(fact(cell, "cell_leakage_power", side.where(index)))
-                               for side in (self.ours, self.kit) for index, cell in enumerate(side.cells))])
+            labels.append(", ".join(f"{pin} = {value}" for pin, value in inputs.items()))
+            ours.append([leakage(cell, state, self.ours.where(index)) for index, cell in enumerate(self.ours.cells)])
+            kits.append([leakage(cell, kit_state, self.kit.where(index)) for index, cell in enumerate(self.kit.cells)])
+        cell_row = ["Cell", *(picowatts(fact(cell, "cell_leakage_power", side.where(index)))
+                              for side in (self.ours, self.kit) for index, cell in enumerate(side.cells))]
         header = ["Input state", *(f"{label} (pW)" for label in self.labels),
                   *(f"Kit {label} (pW)" for label in self.labels)]
-        return ["## Leakage", "", *table(header, rows), "",
-                "The kit cell is set to the same state on the pins that stand for the tapline inputs. The cell row "
-                "is the cell_leakage_power of each file.", ""]
+
+        # Give every state of a small cell, and the least and greatest of a larger one
+        if len(labels) <= MAX_LEAKAGE_ROWS:
+            rows = [[label, *map(picowatts, our), *map(picowatts, kit)] for label, our, kit in zip(labels, ours, kits)]
+            note = ("The kit cell is set to the same state on the pins that stand for the tapline inputs. The cell row "
+                    "is the cell_leakage_power of each file.")
+        else:
+            columns = list(zip(*[our + kit for our, kit in zip(ours, kits)]))
+            rows = [["Least", *(picowatts(min(values)) for values in columns)],
+                    ["Greatest", *(picowatts(max(values)) for values in columns)]]
+            note = (f"Each column gives the least and the greatest over the {len(labels)} input states, with the kit cell "
+                    f"set to the same state on the pins that stand for the tapline inputs. The cell row is the "
+                    f"cell_leakage_power of each file.")
+        return ["## Leakage", "", *table(header, rows + [cell_row]), "", note, ""]
 
     def energy(self):
         rows = []

@@ -11,7 +11,7 @@ from tapline import characterise, liberty  # noqa: E402
 from tapline.characterise import (LOADS_PF, SLEWS_NS, TIMING_RESULTS, CharacteriseError, Corner,  # noqa: E402
                                   check_settled, input_capacitance, parse_results, read_cell, read_corners,
                                   timing_tables, worst)
-from tapline.logic import Function, FunctionError, arcs, when  # noqa: E402
+from tapline.logic import Function, FunctionError, arcs, distinct_states, when  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 TT = Corner("tt", "tt", 1.2, 25, "typ", "typ")
@@ -275,6 +275,43 @@ def test_reader_finds_tables():
     assert table.lookup(0.2, 0.002) == 4.0
 
 
+STATE_ARCS = """library (states) {
+  cell (mux) {
+    pin (Y) {
+      timing () {
+        related_pin : "S";
+        when : "A&!B";
+        timing_sense : positive_unate;
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+      }
+      timing () {
+        related_pin : "S";
+        when : "!A&B";
+        timing_sense : negative_unate;
+      }
+    }
+  }
+}
+"""
+
+
+def test_reader_takes_the_default_of_state_arcs():
+    cell = liberty.parse(STATE_ARCS).child("cell", "mux")
+    assert liberty.timing(cell, "Y", "S").attributes["timing_sense"] == "non_unate"
+
+
+def test_reader_refuses_state_arcs_without_one_default():
+    cell = liberty.parse(STATE_ARCS.replace('timing_sense : non_unate;', 'when : "A&B";')).child("cell", "mux")
+    with pytest.raises(liberty.LibertyError, match="0 timing groups"):
+        liberty.timing(cell, "Y", "S")
+    doubled = STATE_ARCS.replace('when : "!A&B";\n', "")
+    with pytest.raises(liberty.LibertyError, match="2 timing groups"):
+        liberty.timing(liberty.parse(doubled).child("cell", "mux"), "Y", "S")
+
+
 def test_reader_fails_on_truncated_text():
     with pytest.raises(liberty.LibertyError, match="truncated"):
         liberty.parse(LIBERTY[:len(LIBERTY) // 2])
@@ -326,6 +363,22 @@ def test_function_side_states_of_a_multiplexer():
     sense, states = found["S"]
     assert sense == "non_unate"
     assert [state for state, _ in states] == [{"D0": 0, "D1": 1}, {"D0": 1, "D1": 0}]
+
+
+def test_distinct_states_hold_ignored_inputs_low():
+    mux = Function("(D0&!S1&!S0)|(D1&!S1&S0)|(D2&S1&!S0)|(D3&S1&S0)")
+    found = arcs(mux, ["D0", "D1", "D2", "D3", "S0", "S1"])
+    assert distinct_states(mux, "D0", found["D0"][1]) == [({"D1": 0, "D2": 0, "D3": 0, "S0": 0, "S1": 0}, 1)]
+    selects = distinct_states(mux, "S0", found["S0"][1])
+    assert len(selects) == 4
+    assert ({"D0": 1, "D1": 0, "D2": 0, "D3": 0, "S1": 0}, 0) in selects
+
+
+def test_distinct_states_keep_inputs_that_matter_together():
+    # B and C each look ignored in B=C=1, but lowering both would block A
+    function = Function("A & (B | C)")
+    found = distinct_states(function, "A", arcs(function, ["A", "B", "C"])["A"][1])
+    assert found == [({"B": 0, "C": 1}, 1), ({"B": 1, "C": 0}, 1)]
 
 
 def test_function_binds_xor_before_and():

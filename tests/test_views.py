@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from tapline.liberty import timing  # noqa: E402
 from tapline.views import Library, Sheet, ViewError, figure, verilog_model  # noqa: E402
+from tapline import views  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 LIB_TT = CASES / "views_tt.lib"
@@ -192,13 +193,25 @@ def test_datasheet_of_inverter():
     assert table_row(text, "| Pin |", ["Y"])[:3] == ["Y", "output", "!A"]
 
     # Check the kit delays against the kit table at 60 ps and 1 fF, a grid point (0.0262 and 0.0218 ns)
-    assert table_row(text, "| Corner | Load (fF) | Delay", ["tt", "1"]) == ["tt", "1", "31", "26", "26", "22"]
-    assert table_row(text, "| Corner | Load (fF) | Transition", ["tt", "4"]) == ["tt", "4", "22", "25", "18", "20"]
+    assert table_row(text, "| From | Corner |", ["A", "tt", "1"])[:7] == ["A", "tt", "1", "31", "26", "26", "22"]
+    assert table_row(text, "| From | Corner |", ["A", "tt", "4"])[7:] == ["22", "25", "18", "20"]
 
     assert table_row(text, "| Input state |", ["A = 0"]) == ["A = 0", "100.0", "400.0", "90.0", "450.0"]
     assert table_row(text, "| Input state |", ["Cell"]) == ["Cell", "150.0", "600.0", "105.0", "525.0"]
     assert table_row(text, "| Output |", ["Y"]) == ["Y", "A", "9.3", "14.0", "5.0", "7.0"]
     assert table_row(text, "|  |", ["Size (sites)"]) == ["Size (sites)", "3", "3"]
+
+
+def test_datasheet_sums_up_the_leakage_of_many_states(monkeypatch):
+    every = sheet("tapline_inv_1")
+    states = [table_row(every, "| Input state |", [f"A = {value}"])[1:] for value in (0, 1)]
+    monkeypatch.setattr(views, "MAX_LEAKAGE_ROWS", 1)
+    summed = sheet("tapline_inv_1")
+    assert "| A = 0 |" not in summed
+    for label, pick in (("Least", min), ("Greatest", max)):
+        expected = [f"{pick(float(first), float(second)):.1f}" for first, second in zip(*states)]
+        assert table_row(summed, "| Input state |", [label])[1:] == expected
+    assert table_row(summed, "| Input state |", ["Cell"]) == table_row(every, "| Input state |", ["Cell"])
 
 
 def test_kit_figure_at_grid_point():

@@ -1,0 +1,588 @@
+# Stick drawing of routed leaves
+import heapq
+import random
+import re
+from collections import Counter, defaultdict
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from tapline import row
+from tapline.finish import frame
+
+# Columns sit on a 400 nm pitch, gates and diffusion contacts alternating
+SLOT = 400
+FIRST_SLOT = 360
+
+# Metal1 levels, in nm: a lane under the NMOS contacts, VSS contacts, NMOS drains, the channel,
+# PMOS drains, a free lane over the PMOS, VDD contacts
+LEVELS = ("nb", "M", "A", "B", "E", "G", "F")
+LEVEL_Y = {"nb": 610, "M": 950, "A": 1290, "B": 1750, "E": 2210, "G": 2550, "F": 2900}
+CHANNEL = LEVELS.index("B")
+
+# The NMOS starts pSD.j above the pSD strip that kit cells draw under the VSS rail, which leaves
+# no room for a contact below the lowest Metal1 level, so VSS contacts sit one level up
+N_ACTIV = (480, 1440)
+P_ACTIV = (2060, 3050)
+GATE_LENGTH = 130
+ENDCAP = 180
+CUT = 160
+PAD_SIDE = 50
+POLY_PAD = 300
+CHANNEL_POLY = (1685, 1815)
+POLY_WIRE = 130
+
+# A static poly lane under the VDD rail, kept Gat.b from the gate end caps and Gat.d from the
+# Activ strip that a kit cell in the row above draws under the rail
+LANE = (3410, 3540)
+
+PIN = (260, 350)
+
+SUPPLIES = ("VDD", "VSS")
+
+
+class StickError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Gate:
+    net: str
+
+
+@dataclass(frozen=True)
+class Diffusion:
+    p: str
+    n: str
+    p_contact: bool = True
+    n_contact: bool = True
+
+
+@dataclass(frozen=True)
+class Break:
+    pass
+
+
+def slot_x(k):
+    return FIRST_SLOT + k * SLOT
+
+
+def contact_level(net, kind):
+    if kind == "p":
+        return LEVELS.index("F") if net == "VDD" else LEVELS.index("E")
+    return LEVELS.index("M") if net == "VSS" else LEVELS.index("A")
+
+
+def check_rules(rules):
+    """Refuse a grid that the kit's rule values do not allow."""
+    def nm(name):
+        return rules.dbu(name)
+
+    problems = []
+    ys = [LEVEL_Y[name] for name in LEVELS]
+    for lower, upper in zip(ys, ys[1:]):
+        if upper - lower < nm("M1.a") + nm("M1.b"):
+            problems.append(f"Metal1 levels at {lower} and {upper} nm are closer than M1.a + M1.b")
+    if CUT // 2 + PAD_SIDE + nm("M1.b") + nm("M1.a") // 2 > SLOT:
+        problems.append("a contact pad and a wire one slot over break M1.b")
+    if CUT != nm("Cnt.a"):
+        problems.append(f"contacts are drawn {CUT} nm, not Cnt.a")
+    if PAD_SIDE < nm("M1.c1"):
+        problems.append("contact pads are narrower than M1.c1")
+    if GATE_LENGTH < nm("Gat.a") or ENDCAP < nm("Gat.c"):
+        problems.append("gates are shorter than Gat.a or their end caps than Gat.c")
+    if SLOT - GATE_LENGTH // 2 - CUT // 2 < nm("Cnt.f"):
+        problems.append("diffusion contacts come within Cnt.f of the gates")
+    if LEVEL_Y["A"] + CUT // 2 + nm("Cnt.c") > N_ACTIV[1] or LEVEL_Y["M"] - CUT // 2 - nm("Cnt.c") < N_ACTIV[0]:
+        problems.append("NMOS contacts fall outside the NMOS Activ with Cnt.c")
+    if LEVEL_Y["E"] - CUT // 2 - nm("Cnt.c") < P_ACTIV[0] or LEVEL_Y["F"] + CUT // 2 + nm("Cnt.c") > P_ACTIV[1]:
+        problems.append("PMOS contacts fall outside the PMOS Activ with Cnt.c")
+    if LEVEL_Y["B"] - CUT // 2 - N_ACTIV[1] < nm("Cnt.e") or P_ACTIV[0] - LEVEL_Y["B"] - CUT // 2 < nm("Cnt.e"):
+        problems.append("channel contacts come within Cnt.e of the Activ")
+    if N_ACTIV[1] > row.NWELL_BOTTOM - nm("NW.d") or P_ACTIV[0] < row.NWELL_BOTTOM + nm("NW.c"):
+        problems.append("the Activ breaks NW.c or NW.d at the NWell band")
+    if N_ACTIV[0] - row.PSD_RAIL_HALF_HEIGHT < nm("pSD.j") or row.PSD_BOTTOM - N_ACTIV[1] < nm("pSD.j"):
+        problems.append("the NMOS gates come within pSD.j of the pSD")
+    if LANE[0] - (P_ACTIV[1] + ENDCAP) < nm("Gat.b"):
+        problems.append("the poly lane comes within Gat.b of the gate end caps")
+    if SLOT - POLY_PAD // 2 - GATE_LENGTH // 2 < nm("Gat.b"):
+        problems.append("a poly pad comes within Gat.b of the gate one slot over")
+    if problems:
+        raise StickError("; ".join(problems))
+
+
+# Schematic
+
+DEVICE = re.compile(r"^M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$", re.IGNORECASE)
+
+
+def schematic_devices(cdl, cell):
+    """Each MOS of a CDL subcircuit as (kind, gate, frozenset of source and drain, width in nm)."""
+    text = Path(cdl).read_text()
+    inside = False
+    devices = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].upper() == ".SUBCKT":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words and words[0].upper() == ".ENDS":
+            inside = False
+            continue
+        if not inside or not line.strip() or line.startswith("*"):
+            continue
+        match = DEVICE.match(line.strip())
+        if not match:
+            raise StickError(f"{cdl}: cannot read the line {line.strip()!r}")
+        _, drain, gate, source, _, model, rest = match.groups()
+        kind = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}.get(model)
+        if kind is None:
+            raise StickError(f"{cdl}: unknown model {model}")
+        width = re.search(r"\bw=([0-9.]+)(u|n)\b", rest)
+        if not width:
+            raise StickError(f"{cdl}: no width on {line.strip()!r}")
+        value = float(width.group(1)) * (1000 if width.group(2) == "u" else 1)
+        devices.append((kind, gate, frozenset((drain, source)), round(value)))
+    if not devices:
+        raise StickError(f"{cdl} has no devices in {cell}")
+    return devices
+
+
+def drawn_devices(columns, labels=None):
+    """The MOS devices that a column list draws, in the form of schematic_devices, with nets renamed
+    to the pins that labels puts on them."""
+    labels = labels or {}
+
+    def name(net):
+        return labels.get(net, net)
+
+    devices = []
+    for k, column in enumerate(columns):
+        if not isinstance(column, Gate):
+            continue
+        if k == 0 or k == len(columns) - 1:
+            raise StickError(f"gate {column.net} in column {k} has no diffusion on both sides")
+        left, right = columns[k - 1], columns[k + 1]
+        if not isinstance(left, Diffusion) or not isinstance(right, Diffusion):
+            raise StickError(f"gate {column.net} in column {k} needs diffusion columns on both sides")
+        devices.append(("p", name(column.net), frozenset((name(left.p), name(right.p))), P_ACTIV[1] - P_ACTIV[0]))
+        devices.append(("n", name(column.net), frozenset((name(left.n), name(right.n))), N_ACTIV[1] - N_ACTIV[0]))
+    return devices
+
+
+def check_schematic(columns, cdl, cell, labels=None):
+    drawn = Counter(drawn_devices(columns, labels))
+    wanted = Counter(schematic_devices(cdl, cell))
+    if drawn != wanted:
+        missing = wanted - drawn
+        extra = drawn - wanted
+        raise StickError(f"the drawing of {cell} does not match {cdl}: "
+                         f"missing {sorted(missing.elements(), key=str)}, extra {sorted(extra.elements(), key=str)}")
+
+
+# Routing graph
+
+def nodes_of(columns):
+    """Every routing node: Metal1 at each level, channel poly, break poly and the lane."""
+    found = []
+    for k, column in enumerate(columns):
+        found += [("m", k, level) for level in range(len(LEVELS))]
+        found.append(("c", k))
+        found.append(("t", k))
+        if isinstance(column, Break):
+            found += [("v", k, level) for level in range(len(LEVELS)) if level != CHANNEL]
+    return found
+
+
+def poly_chain(k, level):
+    return ("c", k) if level == CHANNEL else ("v", k, level)
+
+
+def neighbours(columns, node):
+    """(node, kind) pairs one step away; kind is metal, poly, lane or via."""
+    count = len(columns)
+    kind = node[0]
+    k = node[1]
+    found = []
+    if kind == "m":
+        level = node[2]
+        for step in (-1, 1):
+            if 0 <= k + step < count:
+                found.append((("m", k + step, level), "metal"))
+            if 0 <= level + step < len(LEVELS):
+                found.append((("m", k, level + step), "metal"))
+        if level == CHANNEL:
+            found.append((("c", k), "via"))
+        elif isinstance(columns[k], Break):
+            found.append((("v", k, level), "via"))
+    elif kind == "c":
+        for step in (-1, 1):
+            if 0 <= k + step < count:
+                found.append((("c", k + step), "poly"))
+        found.append((("m", k, CHANNEL), "via"))
+        if isinstance(columns[k], Gate):
+            found.append((("t", k), "poly"))
+        if isinstance(columns[k], Break):
+            found += [(("v", k, CHANNEL - 1), "poly"), (("v", k, CHANNEL + 1), "poly")]
+    elif kind == "v":
+        level = node[2]
+        for step in (-1, 1):
+            if 0 <= level + step < len(LEVELS):
+                found.append((poly_chain(k, level + step), "poly"))
+        found.append((("m", k, level), "via"))
+        if level == len(LEVELS) - 1:
+            found.append((("t", k), "poly"))
+    elif kind == "t":
+        for step in (-1, 1):
+            if 0 <= k + step < count:
+                found.append((("t", k + step), "lane"))
+        if isinstance(columns[k], Gate):
+            found.append((("c", k), "poly"))
+        if isinstance(columns[k], Break):
+            found.append((("v", k, len(LEVELS) - 1), "poly"))
+    return found
+
+
+def pad_zones(node):
+    """Resources that a contact pad at node claims, so that pads of two nets never sit side by side."""
+    if node[0] == "m":
+        return [("metal pad", node[2], node[1] - 1), ("metal pad", node[2], node[1])]
+    level = CHANNEL if node[0] == "c" else node[2]
+    return [("poly pad", level, node[1] - 1), ("poly pad", level, node[1])]
+
+
+def break_zones(node):
+    """Resources that poly in a break column claims against another net's poly one level over."""
+    if node[0] == "v" or node[0] == "c":
+        level = CHANNEL if node[0] == "c" else node[2]
+        return [("break", node[1], level - 1), ("break", node[1], level)]
+    return []
+
+
+@dataclass
+class Problem:
+    columns: list
+    fixed: dict          # node -> net for contacts and gates
+    terminals: dict      # net -> list of nodes
+    static: set          # nets allowed on poly lanes
+    pins: dict           # net -> Metal1 node of its pin pad
+
+
+def problem(columns, pins, static):
+    fixed = {}
+    terminals = defaultdict(list)
+    for k, column in enumerate(columns):
+        if isinstance(column, Gate):
+            fixed[("c", k)] = column.net
+            terminals[column.net].append(("c", k))
+        elif isinstance(column, Diffusion):
+            for kind, net, contacted in (("p", column.p, column.p_contact), ("n", column.n, column.n_contact)):
+                if not contacted:
+                    continue
+                node = ("m", k, contact_level(net, kind))
+                fixed[node] = net
+                terminals[net].append(node)
+                if net == "VSS":
+                    for level in range(node[2]):
+                        fixed[("m", k, level)] = net
+    for net, node in pins.items():
+        if node in fixed and fixed[node] != net:
+            raise StickError(f"pin {net} at {node} sits on {fixed[node]}")
+        fixed[node] = net
+        if node not in terminals[net]:
+            terminals[net].append(node)
+    for net in SUPPLIES:
+        terminals.pop(net, None)
+    return Problem(columns, fixed, dict(terminals), set(static), dict(pins))
+
+
+# Negotiated congestion routing
+
+STEP_COST = {"metal": 1.0, "via": 3.0, "poly": 2.0, "lane": 1.5}
+DATA_POLY_COST = 8.0
+PRESSURE_GROWTH = 1.2
+HISTORY_STEP = 1.0
+
+
+def route(task, iterations=60, verbose=False, seed=1):
+    """Route every net of task; returns net -> set of used edges (pairs of nodes)."""
+    history = defaultdict(float)
+    usage = defaultdict(set)      # resource -> nets
+    routes = {net: set() for net in task.terminals}
+
+    def resources(edge):
+        a, b = edge
+        found = [a, b]
+        for end in (a, b):
+            found += break_zones(end)
+        if a[0] == "m" and b[0] != "m" or b[0] == "m" and a[0] != "m":
+            metal, poly = (a, b) if a[0] == "m" else (b, a)
+            found += pad_zones(metal) + pad_zones(poly)
+        return found
+
+    def claim(net, edges, sign):
+        for edge in edges:
+            for resource in resources(edge):
+                if sign > 0:
+                    usage[resource].add(net)
+                else:
+                    usage[resource].discard(net)
+
+    # Fixed contacts, gates and pins hold their nodes and pad zones for good
+    hard = {}
+    for node, net in task.fixed.items():
+        usage[node].add(net)
+        hard[node] = net
+        if node[0] == "m":
+            for zone in pad_zones(node):
+                usage[zone].add(net)
+                hard[zone] = net
+
+    def step_cost(net, a, b, kind, pressure):
+        owner = task.fixed.get(b)
+        if owner is not None and owner != net:
+            return None
+
+        # Keep data off the lane, and off poly where Metal1 will do
+        if kind in ("poly", "lane") and net not in task.static:
+            if kind == "lane":
+                return None
+            base = DATA_POLY_COST
+        else:
+            base = STEP_COST[kind]
+        penalty = 0.0
+        for resource in resources((a, b)):
+            if hard.get(resource, net) != net:
+                return None
+            others = usage[resource] - {net}
+            if others:
+                penalty += pressure * len(others)
+            penalty += history[resource]
+        return base * (1.0 + penalty)
+
+    def connect(net, tree, target, pressure):
+        best = {node: 0.0 for node in tree}
+        previous = {}
+        queue = [(0.0, node) for node in tree]
+        heapq.heapify(queue)
+        while queue:
+            cost, node = heapq.heappop(queue)
+            if node == target:
+                break
+            if cost > best.get(node, float("inf")):
+                continue
+            for following, kind in neighbours(task.columns, node):
+                step = step_cost(net, node, following, kind, pressure)
+                if step is None:
+                    continue
+                total = cost + step
+                if total < best.get(following, float("inf")):
+                    best[following] = total
+                    previous[following] = node
+                    heapq.heappush(queue, (total, following))
+        if target not in best:
+            return None
+        path = []
+        node = target
+        while node not in tree:
+            path.append((previous[node], node))
+            node = previous[node]
+        return path
+
+    order = sorted(task.terminals, key=lambda net: (-len(task.terminals[net]), net))
+    shuffle = random.Random(seed)
+    pressure = 0.5
+    for iteration in range(iterations):
+        if iteration:
+            shuffle.shuffle(order)
+        for net in order:
+            claim(net, routes[net], -1)
+            edges = set()
+            terminals = task.terminals[net]
+            tree = {terminals[0]}
+            for target in sorted(terminals[1:], key=lambda node: (node[1], str(node))):
+                if target in tree:
+                    continue
+                path = connect(net, tree, target, pressure)
+                if path is None:
+                    raise StickError(f"net {net} cannot reach {target}")
+                for edge in path:
+                    edges.add(edge)
+                    tree.update(edge)
+            routes[net] = edges
+            claim(net, edges, 1)
+
+        # Count shared resources
+        shared = [resource for resource, nets in usage.items() if len(nets) > 1]
+        if not shared:
+            if verbose:
+                print(f"stick: routed {len(routes)} nets in {iteration + 1} iterations", flush=True)
+            return routes
+        for resource in shared:
+            history[resource] += HISTORY_STEP
+        pressure *= PRESSURE_GROWTH
+    details = ", ".join(f"{resource} by {' and '.join(sorted(usage[resource]))}" for resource in sorted(shared, key=str)[:4])
+    error = StickError(f"routing did not settle in {iterations} iterations: {len(shared)} resources shared, {details}")
+    error.routes = routes
+    raise error
+
+
+# Drawing
+
+def box(x1, y1, x2, y2):
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def node_point(node):
+    kind, k = node[0], node[1]
+    x = slot_x(k)
+    if kind == "m" or kind == "v":
+        return x, LEVEL_Y[LEVELS[node[2]]]
+    if kind == "c":
+        return x, (CHANNEL_POLY[0] + CHANNEL_POLY[1]) // 2
+    return x, (LANE[0] + LANE[1]) // 2
+
+
+def draw(layout, name, columns, routes, pins, labels):
+    """Draw the placed and routed stick diagram as a row cell on the kit's layers."""
+    last = len(columns) - 1
+    width = row.sites(slot_x(last) + FIRST_SLOT) * row.SITE_WIDTH
+    shared = frame(width)
+    cell = layout.create_cell(name)
+    regions = defaultdict(db.Region)
+
+    # Activ runs between breaks, ending on diffusion columns
+    runs = []
+    start = None
+    for k, column in enumerate(columns + [Break()]):
+        if isinstance(column, Break):
+            if start is not None:
+                runs.append((start, k - 1))
+                start = None
+        elif start is None:
+            start = k
+    for first, final in runs:
+        if not isinstance(columns[first], Diffusion) or not isinstance(columns[final], Diffusion):
+            raise StickError(f"diffusion from column {first} to {final} must start and end on diffusion columns")
+        left = slot_x(first) - CUT // 2 - 70
+        right = slot_x(final) + CUT // 2 + 70
+        regions[row.ACTIV].insert(box(left, N_ACTIV[0], right, N_ACTIV[1]))
+        regions[row.ACTIV].insert(box(left, P_ACTIV[0], right, P_ACTIV[1]))
+
+    # Gates, tapped up to the lane where the route asks
+    taps = {edge_end[1] for edges in routes.values() for edge in edges for edge_end in edge
+            if edge_end[0] == "t" and any(other[0] == "c" for other in edge)}
+    for k, column in enumerate(columns):
+        x = slot_x(k)
+        if isinstance(column, Gate):
+            top = LANE[1] if k in taps else P_ACTIV[1] + ENDCAP
+            regions[row.GATPOLY].insert(box(x - GATE_LENGTH // 2, N_ACTIV[0] - ENDCAP, x + GATE_LENGTH // 2, top))
+
+    # Diffusion contacts and supply straps
+    for k, column in enumerate(columns):
+        if not isinstance(column, Diffusion):
+            continue
+        x = slot_x(k)
+        for kind, net, contacted in (("p", column.p, column.p_contact), ("n", column.n, column.n_contact)):
+            if not contacted:
+                continue
+            y = LEVEL_Y[LEVELS[contact_level(net, kind)]]
+            regions[row.CONT].insert(box(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2))
+            regions[row.METAL1].insert(box(x - CUT // 2 - PAD_SIDE, y - CUT // 2, x + CUT // 2 + PAD_SIDE, y + CUT // 2))
+            if net == "VDD":
+                regions[row.METAL1].insert(box(x - CUT // 2 - PAD_SIDE, y - CUT // 2, x + CUT // 2 + PAD_SIDE, row.ROW_HEIGHT))
+            if net == "VSS":
+                regions[row.METAL1].insert(box(x - CUT // 2 - PAD_SIDE, 0, x + CUT // 2 + PAD_SIDE, y + CUT // 2))
+
+    # Routed wires, poly and contacts
+    half = 80
+    for net, edges in routes.items():
+        for a, b in edges:
+            (xa, ya), (xb, yb) = node_point(a), node_point(b)
+            kinds = {a[0], b[0]}
+            if kinds == {"m"}:
+                regions[row.METAL1].insert(box(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half))
+            elif "m" in kinds:
+                metal = a if a[0] == "m" else b
+                x, y = node_point(metal)
+                regions[row.CONT].insert(box(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2))
+                regions[row.METAL1].insert(box(x - CUT // 2 - PAD_SIDE, y - half, x + CUT // 2 + PAD_SIDE, y + half))
+                regions[row.GATPOLY].insert(box(x - POLY_PAD // 2, y - POLY_PAD // 2, x + POLY_PAD // 2, y + POLY_PAD // 2))
+            elif kinds == {"t"}:
+                regions[row.GATPOLY].insert(box(min(xa, xb) - POLY_WIRE // 2, LANE[0], max(xa, xb) + POLY_WIRE // 2, LANE[1]))
+            elif kinds == {"c"}:
+                regions[row.GATPOLY].insert(box(min(xa, xb) - POLY_WIRE // 2, CHANNEL_POLY[0],
+                                                max(xa, xb) + POLY_WIRE // 2, CHANNEL_POLY[1]))
+            else:
+                low = min(ya, yb) - POLY_WIRE // 2
+                high = max(ya, yb) + POLY_WIRE // 2
+                if "t" in kinds:
+                    high = LANE[1]
+                if "c" in kinds:
+                    low = min(low, CHANNEL_POLY[0])
+                    high = max(high, CHANNEL_POLY[1]) if "t" not in kinds else high
+                regions[row.GATPOLY].insert(box(xa - POLY_WIRE // 2, low, xa + POLY_WIRE // 2, high))
+
+    # Pin pads and labels
+    text_layer = cell.shapes(layout.layer(*row.METAL1_TEXT))
+    pin_region = db.Region()
+    for net, node in pins.items():
+        x, y = node_point(node)
+        pad = box(x - PIN[0] // 2, y - PIN[1] // 2, x + PIN[0] // 2, y + PIN[1] // 2)
+        regions[row.METAL1].insert(pad)
+    metal1 = (regions[row.METAL1] + db.Region(shared["rails"]["VDD"]) + db.Region(shared["rails"]["VSS"])).merged()
+    for net, node in pins.items():
+        x, y = node_point(node)
+        pin_region += metal1.interacting(db.Region(box(x - 1, y - 1, x + 1, y + 1)))
+        text_layer.insert(db.Text(labels.get(net, net), x, y))
+    for net in SUPPLIES:
+        rail = shared["rails"][net]
+        pin_region.insert(rail)
+        text_layer.insert(db.Text(net, rail.center().x, rail.center().y))
+    regions[row.METAL1_PIN] = pin_region.merged()
+    regions[row.METAL1] = metal1
+
+    # Frame
+    regions[row.NWELL].insert(shared["nwell"])
+    regions[row.PSD].insert(shared["psd"])
+    regions[row.PSD].insert(shared["psd_rail"])
+    regions[row.PR_BOUNDARY].insert(shared["outline"])
+    for layer, region in regions.items():
+        cell.shapes(layout.layer(*layer)).insert(region.merged())
+    return cell
+
+
+def write(path, name, columns, routes, pins, labels=None):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout, name, columns, routes, pins, labels or {})
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.gds2_write_timestamps = False
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path), options)
+
+
+def text_map(columns, routes):
+    """A text picture of the routed grid, one line for each level, for reading a failed route."""
+    owner = defaultdict(set)
+    for net, edges in routes.items():
+        for edge in edges:
+            for node in edge:
+                owner[node].add(net)
+    lines = []
+    for name, nodes in ([("lane", [("t", k) for k in range(len(columns))])] +
+                        [(level, [("m", k, LEVELS.index(level)) for k in range(len(columns))]) for level in reversed(LEVELS)] +
+                        [("poly", [("c", k) for k in range(len(columns))])]):
+        cells = []
+        for node in nodes:
+            nets = owner.get(node, set())
+            cells.append("/".join(sorted(nets))[:5].ljust(5) if nets else "  .  ")
+        lines.append(f"{name:>4} " + " ".join(cells))
+    heads = []
+    for column in columns:
+        label = column.net if isinstance(column, Gate) else ("|" if isinstance(column, Break) else f"{column.p[:2]}{column.n[:2]}")
+        heads.append(label[:5].ljust(5))
+    lines.append("     " + " ".join(heads))
+    return "\n".join(lines)

@@ -1,0 +1,179 @@
+# Stick drawer tests
+import importlib.util
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tapline import row, stick  # noqa: E402
+from tapline.rules import Rules, load_rules  # noqa: E402
+from tapline.stick import Break, Diffusion, Gate, StickError  # noqa: E402
+
+MUX_SCRIPT = ROOT / "cells" / "tapline_mux4_1" / "tapline_mux4_1.py"
+MUX_SCHEMATIC = ROOT / "cells" / "tapline_mux4_1" / "tapline_mux4_1.cdl"
+
+
+def mux_module():
+    spec = importlib.util.spec_from_file_location("tapline_mux4_1_drawing", MUX_SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def changed_rules(**values):
+    kit = load_rules()
+    return Rules({**kit.values, **{name.replace(".", "_"): value for name, value in values.items()}}, "test values")
+
+
+INVERTER = [Diffusion("VDD", "VSS"), Gate("A"), Diffusion("Y", "Y")]
+
+INVERTER_CDL = """* inverter
+.SUBCKT inv A Y VDD VSS
+MN Y A VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1
+MP Y A VDD VDD sg13_lv_pmos m=1 w=990.00n l=130.00n ng=1
+.ENDS
+"""
+
+
+# Grid against the kit's rule values
+
+def test_grid_keeps_the_kit_rules():
+    print("checking the stick grid against the kit's rule file")
+    stick.check_rules(load_rules())
+
+
+@pytest.mark.parametrize("rule, value, message", [
+    ("M1.b", 0.19, "Metal1 levels"),
+    ("Cnt.f", 0.26, "Cnt.f"),
+    ("Gat.c", 0.19, "end caps"),
+    ("pSD.j", 0.31, "pSD.j"),
+    ("NW.d", 0.32, "NW.c or NW.d"),
+    ("Cnt.e", 0.235, "Cnt.e"),
+])
+def test_grid_just_past_a_rule_fails(rule, value, message):
+    with pytest.raises(StickError, match=message):
+        stick.check_rules(changed_rules(**{rule: value}))
+
+
+# Drawing against the schematic
+
+def test_inverter_matches_its_schematic(tmp_path):
+    cdl = tmp_path / "inv.cdl"
+    cdl.write_text(INVERTER_CDL)
+    stick.check_schematic(INVERTER, cdl, "inv")
+
+
+def test_multiplexer_drawing_matches_its_schematic():
+    module = mux_module()
+    stick.check_schematic(module.columns(), MUX_SCHEMATIC, "tapline_mux4_1", module.LABELS)
+
+
+def test_drawing_with_a_wrong_gate_fails(tmp_path):
+    cdl = tmp_path / "inv.cdl"
+    cdl.write_text(INVERTER_CDL)
+    with pytest.raises(StickError, match="does not match"):
+        stick.check_schematic([Diffusion("VDD", "VSS"), Gate("B"), Diffusion("Y", "Y")], cdl, "inv")
+
+
+def test_labels_rename_nets_to_their_pins(tmp_path):
+    cdl = tmp_path / "inv.cdl"
+    cdl.write_text(INVERTER_CDL)
+    renamed = [Diffusion("VDD", "VSS"), Gate("IN"), Diffusion("Y", "Y")]
+    stick.check_schematic(renamed, cdl, "inv", {"IN": "A"})
+    with pytest.raises(StickError, match="does not match"):
+        stick.check_schematic(renamed, cdl, "inv")
+
+
+def test_narrower_schematic_device_fails(tmp_path):
+    cdl = tmp_path / "inv.cdl"
+    cdl.write_text(INVERTER_CDL.replace("w=960.00n", "w=950.00n"))
+    with pytest.raises(StickError, match="does not match"):
+        stick.check_schematic(INVERTER, cdl, "inv")
+
+
+@pytest.mark.parametrize("text, message", [
+    (INVERTER_CDL.replace("MN Y A VSS VSS sg13_lv_nmos m=1 w=960.00n l=130.00n ng=1", "MN Y A"), "cannot read"),
+    (INVERTER_CDL.replace("sg13_lv_nmos", "nmos"), "unknown model"),
+    (INVERTER_CDL.replace(" w=990.00n", ""), "no width"),
+    (INVERTER_CDL.replace(".SUBCKT inv", ".SUBCKT other"), "no devices"),
+])
+def test_garbled_schematic_fails(tmp_path, text, message):
+    cdl = tmp_path / "inv.cdl"
+    cdl.write_text(text)
+    with pytest.raises(StickError, match=message):
+        stick.check_schematic(INVERTER, cdl, "inv")
+
+
+def test_gate_without_diffusion_on_both_sides_fails():
+    with pytest.raises(StickError, match="diffusion"):
+        stick.drawn_devices([Gate("A"), Diffusion("Y", "Y")])
+    with pytest.raises(StickError, match="diffusion columns on both sides"):
+        stick.drawn_devices([Diffusion("VDD", "VSS"), Gate("A"), Break(), Diffusion("Y", "Y")])
+
+
+# Routing
+
+def test_inverter_routes_and_draws(tmp_path):
+    # pin pads one slot apart would break M1.b, so Y's pin sits one column further over
+    columns = INVERTER + [Break()]
+    pins = {"A": ("m", 1, stick.CHANNEL), "Y": ("m", 3, stick.CHANNEL)}
+    routes = stick.route(stick.problem(columns, pins, static=()), iterations=5)
+    assert set(routes) == {"A", "Y"}
+    path = tmp_path / "inv.gds"
+    stick.write(path, "inv", columns, routes, pins)
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    labels = sorted(shape.text.string for shape in cell.shapes(layout.layer(*row.METAL1_TEXT)).each())
+    assert labels == ["A", "VDD", "VSS", "Y"]
+    outline = db.Region(cell.begin_shapes_rec(layout.layer(*row.PR_BOUNDARY))).bbox()
+    assert outline.width() % row.SITE_WIDTH == 0
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*row.METAL1)))
+    assert metal.bbox().left >= 0 and metal.bbox().right <= outline.right
+
+
+def test_pin_pads_side_by_side_do_not_settle():
+    pins = {"A": ("m", 1, stick.CHANNEL), "Y": ("m", 2, stick.CHANNEL)}
+    with pytest.raises(StickError, match="metal pad"):
+        stick.route(stick.problem(INVERTER, pins, static=()), iterations=5)
+
+
+def test_pin_on_another_nets_contact_fails():
+    with pytest.raises(StickError, match="sits on"):
+        stick.problem(INVERTER, {"A": ("m", 2, stick.LEVELS.index("E"))}, static=())
+
+
+def test_unreachable_terminal_fails():
+    # a pin on VDD's contact level of the supply column can only be reached through VDD itself
+    columns = [Diffusion("VDD", "VSS"), Gate("A"), Diffusion("VDD", "Y")]
+    task = stick.problem(columns, {"Y": ("m", 2, stick.CHANNEL)}, static=())
+    task.terminals["Y"].append(("m", 0, stick.LEVELS.index("G")))
+    for level in range(len(stick.LEVELS)):
+        if level != stick.LEVELS.index("G"):
+            task.fixed.setdefault(("m", 0, level), "VDD")
+    task.fixed[("m", 1, stick.LEVELS.index("G"))] = "VDD"
+    with pytest.raises(StickError, match="cannot reach"):
+        stick.route(task, iterations=3)
+
+
+def test_routing_that_does_not_settle_fails_with_its_conflicts():
+    module = mux_module()
+    placed = module.columns()
+    task = stick.problem(placed, module.pins(placed), static=module.SELECTS)
+    with pytest.raises(StickError, match="did not settle in 1 iterations") as caught:
+        stick.route(task, iterations=1, seed=module.SEED)
+    assert caught.value.routes
+    assert "lane" in stick.text_map(placed, caught.value.routes)
+
+
+def test_multiplexer_routes_the_same_twice():
+    module = mux_module()
+    placed = module.columns()
+    pads = module.pins(placed)
+    first = stick.route(stick.problem(placed, pads, static=module.SELECTS), iterations=module.ITERATIONS, seed=module.SEED)
+    second = stick.route(stick.problem(placed, pads, static=module.SELECTS), iterations=module.ITERATIONS, seed=module.SEED)
+    assert first == second

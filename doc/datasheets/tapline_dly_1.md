@@ -20,7 +20,7 @@ T = A
 
 | Pin | Direction | Function | tt (fF) | ss (fF) | Kit pin | Kit tt (fF) | Kit ss (fF) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | input | – | 4.77 | 4.61 | A | 2.26 | 2.12 |
+| A | input | – | 4.76 | 4.60 | A | 2.26 | 2.12 |
 | Y | output | A | – | – | X | – | – |
 | T | output | A | – | – | X | – | – |
 
@@ -41,49 +41,31 @@ A site is the kit's CoreSite, 0.48 µm by 3.78 µm. The tapline size comes from 
 
 Every figure is at an input slew of 60 ps. Delays run from 50 % of the input swing to 50 % of the output swing, and transitions from 20 % to 80 % of the output swing. The 4 fF load is about one chain hop of the delay macro, and it is the point that the Verilog models quote.
 
-### A to Y
+### To Y
 
-The kit figures are those of `sg13g2_buf_1` from A to X.
+The kit columns are those of `sg13g2_buf_1` to X, from the pins that stand for the tapline inputs (A to A).
 
-| Corner | Load (fF) | Delay rise (ps) | Kit rise (ps) | Delay fall (ps) | Kit fall (ps) |
-| --- | --- | --- | --- | --- | --- |
-| tt | 1 | 64 | 67 | 67 | 70 |
-| tt | 4 | 75 | 76 | 78 | 78 |
-| tt | 25 | 144 | 138 | 134 | 130 |
-| ss | 1 | 89 | 96 | 93 | 99 |
-| ss | 4 | 107 | 110 | 112 | 111 |
-| ss | 25 | 214 | 206 | 205 | 195 |
+| From | Corner | Load (fF) | Rise (ps) | Kit | Fall (ps) | Kit | Rise transition (ps) | Kit | Fall transition (ps) | Kit |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | tt | 1 | 64 | 67 | 67 | 70 | 17 | 17 | 16 | 16 |
+| A | tt | 4 | 75 | 76 | 78 | 78 | 30 | 28 | 26 | 24 |
+| A | tt | 25 | 144 | 138 | 134 | 130 | 125 | 110 | 95 | 85 |
+| A | ss | 1 | 89 | 96 | 93 | 99 | 26 | 25 | 26 | 24 |
+| A | ss | 4 | 107 | 110 | 112 | 111 | 46 | 43 | 43 | 38 |
+| A | ss | 25 | 214 | 206 | 205 | 195 | 194 | 170 | 158 | 139 |
 
-| Corner | Load (fF) | Transition rise (ps) | Kit rise (ps) | Transition fall (ps) | Kit fall (ps) |
-| --- | --- | --- | --- | --- | --- |
-| tt | 1 | 16 | 17 | 16 | 16 |
-| tt | 4 | 29 | 28 | 26 | 24 |
-| tt | 25 | 125 | 110 | 95 | 85 |
-| ss | 1 | 26 | 25 | 26 | 24 |
-| ss | 4 | 46 | 43 | 42 | 38 |
-| ss | 25 | 194 | 170 | 158 | 139 |
+### To T
 
-### A to T
+The kit columns are those of `sg13g2_buf_1` to X, from the pins that stand for the tapline inputs (A to A).
 
-The kit figures are those of `sg13g2_buf_1` from A to X.
-
-| Corner | Load (fF) | Delay rise (ps) | Kit rise (ps) | Delay fall (ps) | Kit fall (ps) |
-| --- | --- | --- | --- | --- | --- |
-| tt | 1 | 65 | 67 | 68 | 70 |
-| tt | 4 | 76 | 76 | 79 | 78 |
-| tt | 25 | 145 | 138 | 135 | 130 |
-| ss | 1 | 91 | 96 | 95 | 99 |
-| ss | 4 | 109 | 110 | 113 | 111 |
-| ss | 25 | 216 | 206 | 206 | 195 |
-
-| Corner | Load (fF) | Transition rise (ps) | Kit rise (ps) | Transition fall (ps) | Kit fall (ps) |
-| --- | --- | --- | --- | --- | --- |
-| tt | 1 | 17 | 17 | 16 | 16 |
-| tt | 4 | 30 | 28 | 26 | 24 |
-| tt | 25 | 126 | 110 | 95 | 85 |
-| ss | 1 | 27 | 25 | 26 | 24 |
-| ss | 4 | 47 | 43 | 42 | 38 |
-| ss | 25 | 195 | 170 | 159 | 139 |
+| From | Corner | Load (fF) | Rise (ps) | Kit | Fall (ps) | Kit | Rise transition (ps) | Kit | Fall transition (ps) | Kit |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| A | tt | 1 | 65 | 67 | 68 | 70 | 17 | 17 | 17 | 16 |
+| A | tt | 4 | 76 | 76 | 79 | 78 | 30 | 28 | 26 | 24 |
+| A | tt | 25 | 145 | 138 | 135 | 130 | 126 | 110 | 95 | 85 |
+| A | ss | 1 | 91 | 96 | 95 | 99 | 27 | 25 | 26 | 24 |
+| A | ss | 4 | 109 | 110 | 113 | 111 | 47 | 43 | 43 | 38 |
+| A | ss | 25 | 216 | 206 | 206 | 195 | 195 | 170 | 159 | 139 |
 
 ## Leakage
 
@@ -99,7 +81,7 @@ The kit cell is set to the same state on the pins that stand for the tapline inp
 
 | Output | From | tt (fJ) | ss (fJ) | Kit tt (fJ) | Kit ss (fJ) |
 | --- | --- | --- | --- | --- | --- |
-| Y | A | 19.3 | 15.9 | 11.2 | 9.0 |
+| Y | A | 19.2 | 16.0 | 11.2 | 9.0 |
 | T | A | 19.3 | 16.0 | 11.2 | 9.0 |
 
 Each figure is the internal energy of one rising and one falling output edge, added, at an input slew of 60 ps and a load of 4 fF. It leaves out the energy that charges the load itself, so you must add C V² for every rising edge. Where one input drives several outputs, each output's figure holds the energy of the whole cell for that input's edges, so count only one of them.
