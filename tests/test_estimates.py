@@ -153,3 +153,31 @@ def test_capacitance_against_gate_area():
     measured = pin.number("capacitance") * 1e3
     print(f"A: Liberty {measured:.3f} fF, gate area estimate {estimate:.3f} fF")
     assert capacitance_problems(measured, estimate) == []
+
+
+# Side inputs that the characteriser holds low
+
+def test_unselected_data_inputs_barely_move_a_multiplexer_delay(tmp_path):
+    # The characteriser runs D0 to Y of tapline_mux4_1 with D1 to D3 low only; run them high too
+    from tapline import characterise
+
+    netlist = ROOT / "build" / "extracted" / "tapline_mux4_1.spice"
+    assert netlist.is_file(), f"{netlist} is missing: run make extract first"
+    cell = characterise.read_cell(ROOT / "cells" / "tapline_mux4_1" / "tapline_mux4_1.toml", netlist)
+    corner = read_corners(ROOT / "signoff" / "tapline.limits.toml")["tt"]
+    jobs = []
+    for level in (0, 1):
+        state = {"D1": level, "D2": level, "D3": level, "S0": 0, "S1": 0}
+        deck = characterise.timing_deck(cell, corner, netlist.resolve(), "Y", "D0", state, 1)
+        jobs.append((level, tmp_path / f"side_{level}", deck))
+    print("running D0 to Y of tapline_mux4_1 at tt with D1 to D3 low and high")
+    outputs = characterise.run_jobs(jobs, workers=2)
+    delays = []
+    for (level, folder, _), output in zip(jobs, outputs):
+        values = characterise.parse_results(output, characterise.TIMING_RESULTS, len(characterise.SLEWS_NS),
+                                            len(characterise.LOADS_PF), str(folder))
+        delays.append([values[(i, j, name)] for i in range(len(characterise.SLEWS_NS))
+                       for j in range(len(characterise.LOADS_PF)) for name in ("delay_first", "delay_second")])
+    worst = max(abs(high - low) / low for low, high in zip(*delays))
+    print(f"largest change over 25 points and both edges: {worst:.2%}")
+    assert worst < 0.01

@@ -8,7 +8,7 @@ Tapline is a cell library and a programmable delay macro for the IHP SG13G2 proc
 | --- | --- | --- | --- |
 | `tapline_dly_1` | unit delay stage, `Y = A` (chain) and `T = A` (tap) | 9 sites | lclayout from `cells/tapline_dly_1/tapline_dly_1.cdl` and its committed placement file |
 | `tapline_tap_1` | tap and end cell, ties `VDD` to the NWell and `VSS` to the substrate | 7 sites | klayout.db with the kit's `ntap1` and `ptap1` PCells |
-| `tapline_mux4_1` | 4:1 multiplexer, `Y` is `D0` to `D3` selected by `S1 S0` | 41 sites | klayout.db, placed by hand in `cells/tapline_mux4_1/tapline_mux4_1.py` and routed by the project's stick router |
+| `tapline_mux4_1` | 4:1 multiplexer, `Y` is `D0` to `D3` selected by `S1 S0` | 41 sites | klayout.db, from the column list in `cells/tapline_mux4_1/tapline_mux4_1.py`, routed by the project's stick router |
 
 Every leaf routes on GatPoly and Metal1 only, with its pins on Metal1, so Metal2 and above stay free for the slices. The leaves carry no ties of their own, so you must place a `tapline_tap_1` within 20 µm of every transistor (LU.a, LU.b), as the routed block and the slices do.
 
@@ -16,7 +16,7 @@ Each cell has a one-page datasheet in `doc/datasheets/` with its delays, energy 
 
 `tapline_dly_1` is three inverters. The first, in two fingers, drives one inverter for the chain output `Y` and one for the tap output `T`, so the tap wire never loads the chain.
 
-`tapline_mux4_1` is the NAND-based multiplexer of the CDM dissertation (Section 2.3, Figure 2.5): two select inverters, four NAND3 and one NAND4. Each data input drives the transistor next to the output of its NAND3, so every tap enters at the same stack position. The inputs do reach the NAND4 at different positions of its stack, with `D0` nearest to `Y`, so their delays differ: at tt, 60 ps and 4 fF, `D0` to `Y` takes 118 ps rising and 124 ps falling and `D2` to `Y` 131 ps and 144 ps. The `S1` inverter is drawn in two fingers, between the NAND3 of `D2` and of `D3`, so that its gates join theirs.
+`tapline_mux4_1` is the NAND-based multiplexer of the CDM dissertation (Section 2.3, Figure 2.5): two select inverters, four NAND3 and one NAND4. Each data input drives the transistor next to the output of its NAND3, so every tap enters at the same stack position. The inputs do reach the NAND4 at different positions of its stack, with `D0` nearest to `Y`, so their delays differ: in the tt Liberty of commit a70e31e, at 60 ps and 4 fF, `D0` to `Y` takes 118 ps rising and 124 ps falling and `D2` to `Y` 131 ps and 144 ps. The `S1` inverter is drawn in two fingers, between the NAND3 of `D2` and of `D3`, so that its gates join theirs.
 
 `tapline_tap_1` is seven sites wide because the `ntap1` PCell draws nBuLay 0.24 µm around its diffusion. Seven sites keep that nBuLay at least 0.75 µm (half of NBL.b) inside each side edge, so taps abut each other, and any cell, with any gap between them.
 
@@ -56,7 +56,7 @@ lclayout's router walks Python sets and dictionaries keyed by object addresses, 
 
 ## How the drawn leaves are made
 
-`tapline_mux4_1` is drawn with klayout.db, because lclayout could not make it. A bounded attempt gave each of lclayout's placers four placement candidates and 200 routing iterations: none had found a placement after 25 minutes, when each run was stopped. Hand placements of two rows loaded at once, but the router had not converged after 200 iterations (400 for one of them), and no GDS was written. The Metal1 and poly across a single row leave too little room for a 36-transistor cell on lclayout's grid.
+`tapline_mux4_1` is drawn with klayout.db, because lclayout could not make it. A bounded attempt gave each of lclayout's placers four placement candidates and 200 routing iterations: none had found a placement after 25 minutes, when each run was stopped. Placement files written for three two-row arrangements loaded at once, but the router had not converged after 200 iterations (400 for two of them), and no GDS was written. Its conflicts were spread over every column, which points at too little Metal1 and poly across the row on lclayout's grid rather than one crowded spot.
 
 The drawing script lists the cell as columns on a 0.40 µm pitch, each a gate, a diffusion column or a break, and `tapline/stick.py` draws and routes them:
 
@@ -90,11 +90,11 @@ Each table has 5 input slews (0.02 to 1 ns) by 5 loads (1 to 60 fF). The loads c
 | capacitance | charge from the input source over each edge divided by VDD, at 60 ps and 4 fF |
 | leakage | DC power of every source in each input state |
 
-Side inputs that cannot change the output in a state are held low instead of being run in both values. For `tapline_mux4_1` this gives 12 timing runs at each corner instead of 64: one for each data input, and four for each select. The unselected data inputs move `D0` to `Y` by at most 0.4 ps: a run at tt with `D1` to `D3` high instead of low gave 117.52 ps against 117.56 ps rising and 123.94 ps against 124.30 ps falling at 60 ps and 4 fF, and under 0.2 ps at 20 ps and 60 fF.
+Side inputs that cannot change the output in a state are held low instead of being run in both values. For `tapline_mux4_1` this gives 12 timing runs at each corner instead of 64: one for each data input, and four for each select. A unit test (`tests/test_estimates.py`) runs `D0` to `Y` at tt with `D1` to `D3` high as well as low: the delay moved by at most 0.41% over the 25 table points and both edges, on the extraction of commit a70e31e.
 
 A cell with two outputs (`tapline_dly_1`) is measured with the other output unloaded, and each output's energy table holds the whole cell's energy for an input edge. `signoff`'s arcs check compares energy the same way.
 
-Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. CHARACTERISE_FIGURE
+Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the three leaves that is 32 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, and two timing runs and one leakage run of `tapline_dly_1`. They took 135 s of wall time on 8 cores in a CI run on a clean clone of commit a70e31e.
 
 `scripts/write_verilog.py` writes `verilog/CELL.v` from the tt Liberty, with `specify` delays taken at 60 ps and 4 fF. `scripts/write_datasheet.py` writes the one-page datasheets in `doc/datasheets/` from both Liberty files, each beside the nearest kit cell at the same corner.
 
