@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from tapline import liberty  # noqa: E402
 from tapline.liberty import timing  # noqa: E402
 from tapline.views import Library, Sheet, ViewError, figure, verilog_model  # noqa: E402
 from tapline import views  # noqa: E402
@@ -264,3 +265,23 @@ def test_kit_liberty_at_other_corner_fails(tmp_path):
     output = tmp_path / "datasheets"
     result = write_datasheet(output, "tapline_inv_1", kit_tt=KIT_SS)
     assert_failed(result, "views_kit_ss.lib is at 1.08 V but views_tt.lib is at 1.2 V", output)
+
+
+def state_power(when, value):
+    condition = f'        when : "{when}";\n' if when else ""
+    table = (f'          index_1 ("0.02, 0.1");\n          index_2 ("0.001, 0.01");\n'
+             f'          values ("{value}, {value}", "{value}, {value}");\n')
+    return ("      internal_power () {\n        related_pin : \"S\";\n" + condition
+            + "        rise_power (power_template) {\n" + table + "        }\n"
+            + "        fall_power (power_template) {\n" + table + "        }\n      }\n")
+
+
+def test_energy_takes_the_default_of_state_groups():
+    text = ("library (states) {\n  cell (mux) {\n    pin (Y) {\n"
+            + state_power("A&!B", 5.0) + state_power("", 2.0) + state_power("!A&B", 9.0)
+            + "    }\n  }\n}\n")
+    cell = liberty.parse(text).child("cell", "mux")
+    assert views.energy(cell, "Y", "S", "test") == pytest.approx(4.0)
+    doubled = text.replace('        when : "!A&B";\n', "")
+    with pytest.raises(ViewError, match="2 internal_power groups"):
+        views.energy(liberty.parse(doubled).child("cell", "mux"), "Y", "S", "test")
