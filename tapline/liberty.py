@@ -196,12 +196,19 @@ def _segment(axis, value):
     return min(max(bisect_right(axis, value) - 1, 0), len(axis) - 2)
 
 
-def timing(cell, output, related):
-    """The timing group of an output pin for one related input, the default one where states have their own."""
+def related_groups(cell, output, kind, related):
+    """The groups of one kind (timing, internal_power) of an output pin for one related input, only the
+    default one without a when condition where states have their own."""
     pin = cell.child("pin", output)
-    found = [group for group in pin.children("timing") if group.attributes.get("related_pin") == related]
+    found = [group for group in pin.children(kind) if group.attributes.get("related_pin") == related]
     if len(found) > 1:
         found = [group for group in found if "when" not in group.attributes]
+    return found
+
+
+def timing(cell, output, related):
+    """The timing group of an output pin for one related input, the default one where states have their own."""
+    found = related_groups(cell, output, "timing", related)
     if len(found) != 1:
         raise LibertyError(f"cell {cell.name} pin {output} has {len(found)} timing groups for {related}")
     return found[0]

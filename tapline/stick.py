@@ -266,7 +266,6 @@ class Problem:
     fixed: dict          # node -> net for contacts and gates
     terminals: dict      # net -> list of nodes
     static: set          # nets allowed on poly lanes
-    pins: dict           # net -> Metal1 node of its pin pad
 
 
 def problem(columns, pins, static):
@@ -294,7 +293,7 @@ def problem(columns, pins, static):
             terminals[net].append(node)
     for net in SUPPLIES:
         terminals.pop(net, None)
-    return Problem(columns, fixed, dict(terminals), set(static), dict(pins))
+    return Problem(columns, fixed, dict(terminals), set(static))
 
 
 # Negotiated congestion routing

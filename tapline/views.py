@@ -6,7 +6,7 @@ from pathlib import Path
 
 from tapline.characterise import KIT, NOMINAL_LOAD_PF, NOMINAL_SLEW_NS, CharacteriseError, read_toml
 from tapline.library import lef_size as read_lef_size
-from tapline.liberty import LibertyError, Table, read, timing
+from tapline.liberty import LibertyError, Table, read, related_groups, timing
 from tapline.logic import Function, FunctionError
 
 # CoreSite
@@ -296,10 +296,7 @@ def leakage(cell, state, where):
 def energy(cell, output, related, where):
     """Internal energy of a rising plus a falling output edge at the nominal point, in pJ, from the
     default group where states have their own."""
-    groups = [group for group in cell.child("pin", output).children("internal_power")
-              if group.attributes.get("related_pin") == related]
-    if len(groups) > 1:
-        groups = [group for group in groups if "when" not in group.attributes]
+    groups = related_groups(cell, output, "internal_power", related)
     if len(groups) != 1:
         raise ViewError(f"{where} has {len(groups)} internal_power groups from {related}, expected one")
     return sum(figure(groups[0], kind, NOMINAL_SLEW_NS, NOMINAL_LOAD_PF, where)

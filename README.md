@@ -135,15 +135,15 @@ To check the block, run from the project's root:
 
 The `routed` check reads the `[routed]` table of `signoff/tapline.toml`, confirms that the block holds every row cell as now drawn, and runs the kit's DRC and LVS on it.
 
-The figures below were measured on this machine's 8 cores (`NUM_CORES` follows `nproc`).
+The figures below come from the CI run of commit 1d61c50 on a clean clone, on this machine's 8 cores (`NUM_CORES` follows `nproc`).
 
 | Figure | Value |
 | --- | --- |
 | Instances | 143: 8 `tapline_dly_1`, 2 `tapline_mux4_1`, 18 `tapline_tap_1` (14 end caps and 4 taps), 109 `sg13g2_fill_2`, 6 `sg13g2_fill_1` |
 | Utilisation | 56% of the core with the taps, 31% without |
 | Routing | 0 violations after detailed routing |
-| `make block` | 2 min 13 s to 2 min 18 s of wall time over three runs, of which 77 to 83 s are the flow's steps (global routing 31 to 33 s, detailed routing 33 to 38 s, clock tree step 6 to 8 s) |
-| `signoff run signoff/tapline.toml --only routed` | 13 to 15 s, DRC clean and 140 devices matched |
+| `make block` | 121 s of wall time, of which pin access took 25 s, detailed routing 29 s and the clock tree step 5 s |
+| `routed` check of `signoff run` | 13 s, DRC clean and 140 devices matched |
 
 The multiplexer is 41 sites wide, so it fits only in the inner rows whose span between the end caps has no tap (rows 1, 3 and 5). If you widen the multiplexer or add cells, widen `CORE_AREA` and `DIE_AREA` with it.
 
