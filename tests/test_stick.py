@@ -53,6 +53,12 @@ def test_grid_keeps_the_kit_rules():
     ("pSD.j", 0.31, "pSD.j"),
     ("NW.d", 0.32, "NW.c or NW.d"),
     ("Cnt.e", 0.235, "Cnt.e"),
+    ("M1.c1", 0.055, "M1.c1"),
+    ("Cnt.a", 0.17, "Cnt.a"),
+    ("Cnt.c", 0.075, "NMOS contacts"),
+    ("Gat.b", 0.185, "poly lane"),
+    ("Gat.a", 0.14, "Gat.a"),
+    ("M1.a", 0.2, "one slot over"),
 ])
 def test_grid_just_past_a_rule_fails(rule, value, message):
     with pytest.raises(StickError, match=message):

@@ -215,6 +215,19 @@ def test_datasheet_sums_up_the_leakage_of_many_states(monkeypatch):
     assert table_row(summed, "| Input state |", ["Cell"]) == table_row(every, "| Input state |", ["Cell"])
 
 
+def test_datasheet_leakage_summary_takes_either_state_as_least(tmp_path, monkeypatch):
+    # The case library leaks more with A high; swap the two values so the least comes last
+    swapped = LIB_TT.read_text().replace("value : 100;", "value : @;").replace("value : 200;", "value : 100;")
+    swapped = swapped.replace("value : @;", "value : 200;")
+    path = tmp_path / "views_tt.lib"
+    path.write_text(swapped)
+    monkeypatch.setattr(sys.modules[__name__], "LIB_TT", path)
+    monkeypatch.setattr(views, "MAX_LEAKAGE_ROWS", 1)
+    summed = sheet("tapline_inv_1")
+    assert table_row(summed, "| Input state |", ["Least"])[1] == "100.0"
+    assert table_row(summed, "| Input state |", ["Greatest"])[1] == "200.0"
+
+
 def test_kit_figure_at_grid_point():
     print("looking up the kit case at 60 ps and 1 fF")
     group = timing(Library(KIT_TT).cell("sg13g2_inv_1"), "Y", "A")
