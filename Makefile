@@ -12,16 +12,18 @@ KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
 # Cells and how they are made
 GENERATED := tapline_dly_1
-DRAWN := tapline_tap_1 tapline_mux4_1
+DRAWN := tapline_tap_1 tapline_mux4_1 tapline_sdff_1
 CELLS := $(GENERATED) $(DRAWN)
 
 # LEF pins in schematic port order, with Magic's pin classes
 PINS_tapline_dly_1 := A:input T:output VDD VSS Y:output
 PINS_tapline_tap_1 := VDD VSS
 PINS_tapline_mux4_1 := D0:input D1:input D2:input D3:input S0:input S1:input VDD VSS Y:output
+PINS_tapline_sdff_1 := CK:input D:input Q:output VDD VSS
 CLASS_tapline_dly_1 := CORE
 CLASS_tapline_tap_1 := CORE WELLTAP
 CLASS_tapline_mux4_1 := CORE
+CLASS_tapline_sdff_1 := CORE
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -97,10 +99,11 @@ views: lef lib verilog datasheets
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_DIR := build/block
 BLOCK_RESULTS := $(BLOCK_DIR)/results/ihp-sg13g2/tapline_block/base
-BLOCK := $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds
-FLOW_FILES := flow/config.mk flow/tapline_block.v flow/constraint.sdc flow/tapcell.tcl flow/pdn.tcl
+BLOCK := $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.spef
+FLOW_FILES := flow/config.mk flow/tapline_block.v flow/constraint.sdc flow/tapcell.tcl flow/pdn.tcl flow/skip_clock_tree.tcl
+KIT_LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib
 
-.PHONY: block
+.PHONY: block block-timing
 
 block: $(BLOCK)
 
@@ -109,11 +112,19 @@ $(BLOCK) &: $(GDS) $(LEF) $(LIBERTY) $(FLOW_FILES)
 	rm -rf $(BLOCK_DIR)
 	$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) FLOW_HOME=$(FLOW_HOME)
 
+# Shift chain setup and hold on the extraction of the routed block
+block-timing: setup $(BLOCK)
+	$(PYTHON) scripts/chain_slack.py --odb $(BLOCK_RESULTS)/6_final.odb --spef $(BLOCK_RESULTS)/6_final.spef --sdc flow/constraint.sdc \
+	  --corner tt $(LIB_TT) $(KIT_LIBERTY)/sg13g2_stdcell_typ_1p20V_25C.lib \
+	  --corner ss $(LIB_SS) $(KIT_LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib \
+	  --log $(BLOCK_DIR)/chain_timing.log
+
 test:
 	@scripts/timed.sh setup $(MAKE) --no-print-directory setup
 	@scripts/timed.sh build $(MAKE) --no-print-directory cells lef
 	@scripts/timed.sh characterise $(MAKE) --no-print-directory lib verilog datasheets
 	@scripts/timed.sh block $(MAKE) --no-print-directory block
+	@scripts/timed.sh timing $(MAKE) --no-print-directory block-timing
 	@scripts/timed.sh unit $(MAKE) --no-print-directory unit
 	@scripts/timed.sh signoff $(MAKE) --no-print-directory signoff
 

@@ -63,6 +63,9 @@ def main():
                     continue
                 results.append(collect(cell, corner, cell_jobs, outputs[position:position + len(cell_jobs)]))
                 position += len(cell_jobs)
+                if results[-1].transients:
+                    print(f"characterise: {cell.name} at {corner.name}: {results[-1].transients} transients in "
+                          f"its constraint searches", flush=True)
             path = Path(arguments.output_dir) / f"{library_name(corner)}.lib"
             write_library(path, corner, results, areas, "scripts/characterise.py")
             print(f"characterise: wrote {path}")

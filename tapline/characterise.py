@@ -34,8 +34,13 @@ TIME_STEP_PS = 5
 SETTLE_SHARE = 0.02
 
 SUPPLIES = ("VDD", "VSS")
-DESCRIPTION_KEYS = {"description", "inputs", "outputs", "physical", "kit_cell", "kit_pins"}
+DESCRIPTION_KEYS = {"description", "inputs", "outputs", "physical", "kit_cell", "kit_pins", "kit_held",
+                    "flip_flop", "loads_pf", "macro_load"}
 KIT = "ihp-sg13g2"
+
+# State variables of a flip-flop's ff group
+STATE = "IQ"
+STATE_INVERTED = "IQN"
 
 
 class CharacteriseError(Exception):
@@ -60,6 +65,9 @@ class Cell:
     outputs: dict
     description: str
     physical: bool = False
+    loads: tuple = LOADS_PF
+    # Clock and data pins of a flip-flop ({"clocked_on": "CK", "next_state": "D"}), empty for a gate
+    flip_flop: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -80,6 +88,10 @@ class Result:
     arcs: list
     capacitance: dict
     leakage: list
+    # Flip-flops only: constraint tables by (kind, edge), pin energy by pin, and the transient count
+    constraints: dict = field(default_factory=dict)
+    pin_energy: dict = field(default_factory=dict)
+    transients: int = 0
 
 
 def read_toml(path, what):
@@ -139,11 +151,45 @@ def read_cell(description, netlist):
     for pin in ports:
         if pin not in inputs and pin not in outputs and pin not in SUPPLIES:
             raise CharacteriseError(f"port {pin} of {name} is neither an input, an output nor a supply in {description}")
+    flip_flop = read_flip_flop(data.get("flip_flop"), inputs, description)
+    if flip_flop and [function.text.strip() for function in outputs.values()] != [STATE]:
+        raise CharacteriseError(f"{description}: the characteriser measures a flip-flop with one output whose "
+                                f"function is {STATE}")
     for pin, function in outputs.items():
         for used in function.inputs:
-            if used not in inputs:
+            if not flip_flop and used not in inputs:
                 raise CharacteriseError(f"function of {pin} in {description} uses {used}, which is not an input")
-    return Cell(name, ports, inputs, outputs, data.get("description", ""), physical)
+    loads = read_loads(data.get("loads_pf"), description)
+    return Cell(name, ports, inputs, outputs, data.get("description", ""), physical, loads, flip_flop)
+
+
+def read_flip_flop(entry, inputs, description):
+    """Clock and data pin of a flip-flop description, or {} for a gate."""
+    if entry is None:
+        return {}
+    if not isinstance(entry, dict) or set(entry) != {"clocked_on", "next_state"}:
+        raise CharacteriseError(f"flip_flop in {description} must give exactly clocked_on and next_state")
+    clock, data = entry["clocked_on"], entry["next_state"]
+    # Drive one clock and one data pin, because the constraint runs have no other side input
+    if sorted(inputs) != sorted([clock, data]) or clock == data:
+        raise CharacteriseError(f"flip_flop in {description}: the inputs {inputs} must be exactly the clock "
+                                f"{clock!r} and the data pin {data!r}")
+    return {"clocked_on": clock, "next_state": data}
+
+
+def read_loads(entry, description):
+    """A cell's own load index in pF, or the library's."""
+    if entry is None:
+        return LOADS_PF
+    try:
+        loads = tuple(float(value) for value in entry)
+    except (TypeError, ValueError):
+        raise CharacteriseError(f"loads_pf in {description} is not a list of numbers") from None
+    if len(loads) < 2 or list(loads) != sorted(set(loads)) or loads[0] <= 0:
+        raise CharacteriseError(f"loads_pf in {description} must hold at least two positive loads in rising order")
+    if NOMINAL_LOAD_PF not in loads:
+        raise CharacteriseError(f"loads_pf in {description} must hold the nominal load of {NOMINAL_LOAD_PF:g} pF")
+    return loads
 
 
 # Decks
@@ -247,8 +293,8 @@ def leakage_deck(cell, corner, netlist, states):
 
 # Runs
 
-def run_deck(folder, deck):
-    """Run one deck in its own folder with one thread and return ngspice's output."""
+def prepare_run(folder, deck):
+    """An empty run folder with the deck and the kit's .spiceinit, and the environment for ngspice."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -262,7 +308,12 @@ def run_deck(folder, deck):
     (folder / "deck.cir").write_text(deck)
     if shutil.which("ngspice") is None:
         raise CharacteriseError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK_ROOT=root, PDK=KIT, OMP_NUM_THREADS="1")
+    return folder, dict(os.environ, PDK_ROOT=root, PDK=KIT, OMP_NUM_THREADS="1")
+
+
+def run_deck(folder, deck):
+    """Run one deck in its own folder with one thread and return ngspice's output."""
+    folder, environment = prepare_run(folder, deck)
     completed = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
                                capture_output=True, text=True)
     output = completed.stdout + completed.stderr
@@ -415,6 +466,8 @@ def plan(cell, corner, netlist, workspace):
     jobs = []
     if cell.physical:
         return jobs
+    if cell.flip_flop:
+        return plan_flip_flop(cell, corner, netlist, workspace)
     for output, function in cell.outputs.items():
         for related, (sense, states) in arcs(function, cell.inputs).items():
             for state, high in distinct_states(function, related, states):
@@ -425,10 +478,21 @@ def plan(cell, corner, netlist, workspace):
     return jobs
 
 
+def run_job(job):
+    """A deck runs in batch mode; a search object drives its own ngspice session."""
+    _, folder, work = job
+    if isinstance(work, str):
+        return run_deck(folder, work)
+    return work.run(folder)
+
+
 def run_jobs(jobs, workers=None):
-    """Run decks in parallel, one ngspice process with one thread each, and return their outputs in order."""
+    """Run jobs in parallel, one ngspice process with one thread each, and return their outputs in order."""
+    # Start the searches first, because each takes several times longer than a batch deck
+    order = sorted(range(len(jobs)), key=lambda index: isinstance(jobs[index][2], str))
     with ThreadPoolExecutor(max_workers=workers or os.cpu_count() or 1) as pool:
-        return list(pool.map(lambda job: run_deck(job[1], job[2]), jobs))
+        outputs = dict(zip(order, pool.map(run_job, [jobs[index] for index in order])))
+    return [outputs[index] for index in range(len(jobs))]
 
 
 def collect(cell, corner, jobs, outputs):
@@ -437,6 +501,8 @@ def collect(cell, corner, jobs, outputs):
         return Result(cell, corner, [], {}, [])
     if len(outputs) != len(jobs):
         raise CharacteriseError(f"{cell.name}: {len(outputs)} outputs for {len(jobs)} runs")
+    if cell.flip_flop:
+        return collect_flip_flop(cell, corner, jobs, outputs)
 
     # Leakage first, because energy is measured beyond it
     states = leakage_states(cell)
@@ -495,3 +561,729 @@ def characterise(cell, corner, netlist, workspace, workers=None):
     """Every arc, capacitance and leakage state of one cell at one corner."""
     jobs = plan(cell, corner, netlist, workspace)
     return collect(cell, corner, jobs, run_jobs(jobs, workers))
+
+
+# Flip-flops
+
+# A setup, hold or pulse width fails where Q ends wrong or its clock-to-Q delay exceeds the delay with the
+# data settled long before by more than this share
+PUSH_OUT_SHARE = 0.10
+
+# Close each search to 1 ps within a fixed count of transient runs
+SEARCH_TOLERANCE_NS = 0.001
+SEARCH_RUNS = 40
+
+# Bracket a table point first this far either side of its neighbour's value, in ns and as a share of the
+# slew between them
+PROBE_NS = 0.005
+PROBE_SHARE = 0.1
+
+# Waits in ns: the pulse that stores the starting state, the gap around a data edge, the settling after an
+# edge that moves no output, the tail after the last edge and a leakage state's dwell
+INIT_HIGH_NS = 0.6
+GAP_NS = 0.2
+QUIET_NS = 0.8
+TAIL_NS = 1.5
+DWELL_NS = 3.0
+AVERAGE_NS = 1.0
+
+# Waveform slots of the parameterised sources in the search decks
+CLOCK_SLOTS = 9
+DATA_SLOTS = 5
+
+
+def settle_ns(load):
+    """Time for Q to settle after a clock edge that moves it."""
+    return 1.0 + 10.0 * load
+
+
+class Waveform:
+    """Pwl points (ns, V) of a signal that starts at a rail and moves through straight ramps."""
+
+    def __init__(self, vdd, level):
+        self.vdd = vdd
+        self.points = [(0.0, level * vdd)]
+
+    def move(self, start, length, level):
+        if start <= self.points[-1][0]:
+            raise CharacteriseError(f"waveform edge at {start:.4g} ns does not follow the previous point")
+        self.points += [(start, self.points[-1][1]), (start + length, level * self.vdd)]
+        return start + length
+
+    def pulse(self, start, ramp, width):
+        """A pulse to the other rail whose 50% points are width apart; one narrower than its ramp turns back
+        before the far rail, as a triangle."""
+        level = self.points[-1][1] / self.vdd
+        far = 1 - level
+        if width > ramp:
+            self.move(start, ramp, far)
+            return self.move(start + width, ramp, level)
+        peak = level + (far - level) * (width + ramp) / (2 * ramp)
+        self.move(start, (width + ramp) / 2, peak)
+        self.points.append((start + width + ramp, level * self.vdd))
+        return start + width + ramp
+
+
+def source_lines(name, node, slots):
+    """A pwl source whose points are parameters name_t1, name_v1, ..., set with alterparam."""
+    lines = [f".param {name}_v0=0"]
+    for slot in range(1, slots):
+        lines.append(f".param {name}_t{slot}={slot}n {name}_v{slot}=0")
+    points = " ".join(f"'{name}_t{slot}' '{name}_v{slot}'" for slot in range(1, slots))
+    lines.append(f"V{name} {node} 0 pwl(0 '{name}_v0' {points})")
+    return lines
+
+
+def settings(name, points, slots):
+    """alterparam lines that set a parameterised source to a waveform, the last level held in spare slots."""
+    if len(points) > slots:
+        raise CharacteriseError(f"waveform {name} has {len(points)} points for {slots} slots")
+    last_time, last_level = points[-1]
+    padded = list(points) + [(last_time + 0.001 * index, last_level) for index in range(1, slots - len(points) + 1)]
+    lines = [f"alterparam {name}_v0={padded[0][1]:.6g}"]
+    for slot, (time, level) in enumerate(padded[1:], 1):
+        lines += [f"alterparam {name}_t{slot}={time:.6f}n", f"alterparam {name}_v{slot}={level:.6g}"]
+    return lines
+
+
+# ngspice in pipe mode
+
+class Session:
+    """One ngspice process in pipe mode: commands go in on stdin in batches, and each batch's output is read
+    up to an echoed marker. A process that ends before its marker is an error."""
+
+    def __init__(self, folder, deck, command=("ngspice", "-p")):
+        self.folder, environment = prepare_run(folder, deck)
+        self.source = str(self.folder / "ngspice.out")
+        self.log = (self.folder / "ngspice.out").open("w")
+        self.batches = 0
+        self.process = subprocess.Popen(list(command), cwd=self.folder, env=environment, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        loaded = self.send(["source deck.cir"])
+        errors = [line for line in loaded if line.lower().startswith("error")]
+        if errors:
+            self.close()
+            raise CharacteriseError(f"ngspice could not load the deck in {self.folder}: {errors[0].strip()}")
+
+    def send(self, lines):
+        """Output lines of one batch of commands, up to its marker."""
+        self.batches += 1
+        marker = f"end of batch {self.batches}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f'echo "{marker}"']) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            # Read what it printed before it ended, for the message below
+            pass
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                break
+            self.log.write(line)
+            if line.rstrip("\r\n") == marker:
+                return output
+            output.append(line)
+        code = self.process.wait()
+        self.log.close()
+        raise CharacteriseError(f"ngspice ended (exit {code}) before the end of batch {self.batches} in "
+                                f"{self.source}: {last_error(''.join(output))}")
+
+    def measure(self, lines, required, optional=()):
+        """Run commands and read the values that they leave, printed by name."""
+        names = tuple(required) + tuple(optional)
+        output = self.send(list(lines) + [f'echo "result {name} $&{name}"' for name in names])
+        return read_measures(output, required, optional, f"{self.source}, batch {self.batches}")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            rest = self.process.stdout.read()
+            self.log.write(rest)
+            self.process.wait()
+        if not self.log.closed:
+            self.log.close()
+        return self.process.returncode
+
+
+MEASURE = re.compile(r"^result (\w+)(?: (.*))?$")
+
+
+def read_measures(lines, required, optional=(), source="ngspice output"):
+    """Values printed as 'result NAME VALUE'. A required value must be a number; an optional one may be empty
+    (a measurement that found no crossing). Anything else is an error."""
+    values = {}
+    for line in lines:
+        if not line.startswith("result"):
+            continue
+        match = MEASURE.match(line.strip())
+        if not match:
+            raise CharacteriseError(f"{source}: cannot read line {line.strip()!r}")
+        name, text = match.group(1), (match.group(2) or "").strip()
+        if name not in required and name not in optional:
+            raise CharacteriseError(f"{source}: unexpected result {line.strip()!r}")
+        if name in values:
+            raise CharacteriseError(f"{source}: {name} printed twice")
+        if not text:
+            if name in required:
+                raise CharacteriseError(f"{source}: measurement {name} failed")
+            values[name] = None
+            continue
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise CharacteriseError(f"{source}: {name} is not a number: {text!r}") from None
+    missing = [name for name in (*required, *optional) if name not in values]
+    if missing:
+        raise CharacteriseError(f"{source}: no value for {', '.join(missing)} (truncated or garbled output?)")
+    return values
+
+
+# Constraint search
+
+def boundary(evaluate, low, high, top=None, guess=None, spread=0.0, tolerance=SEARCH_TOLERANCE_NS,
+             runs=SEARCH_RUNS, what="search"):
+    """The least passing value in a window, to within the tolerance, where larger values pass.
+
+    evaluate(x) gives the excess over the limit (a pass at or below 0), or None where the cell fails outright.
+    The search keeps a bracket, a pass above and a fail below, and steps by the secant through the two
+    nearest measured points, or by bisection where the secant leaves the bracket, a fail has no excess or the
+    last two secant steps shrank the bracket by less than half. top is the known excess at high, if any.
+    A guess is bracketed first, spread above and below it, with the spread doubled each time it misses.
+    """
+    count = 0
+
+    def run(x):
+        nonlocal count
+        count += 1
+        return evaluate(x)
+
+    top = run(high) if top is None else top
+    if top is None or top > 0:
+        raise CharacteriseError(f"{what}: fails at {high * 1000:.1f} ps, the top of its window, so it never resolves")
+    passing, failing = (high, top), None
+    measured = [(high, top)]
+
+    def record(x, value):
+        nonlocal passing, failing
+        if value is not None:
+            measured.append((x, value))
+        if value is not None and value <= 0:
+            passing = (x, value)
+        else:
+            failing = (x, value)
+        return value is not None and value <= 0
+
+    # Bracket the guess, above it first, and fall back on the bottom of the window
+    if guess is not None and spread > 0:
+        step = spread
+        while count < runs and guess + step < passing[0] and not record(guess + step, run(guess + step)):
+            step *= 2
+        step = spread
+        while not failing and count < runs and guess - step > low and record(guess - step, run(guess - step)):
+            step *= 2
+    if not failing and record(low, run(low)):
+        raise CharacteriseError(f"{what}: passes at {low * 1000:.1f} ps, the bottom of its window, so it never "
+                                f"resolves")
+    slow = 0
+    while True:
+        width = passing[0] - failing[0]
+        if width <= tolerance:
+            return passing[0]
+        if count >= runs:
+            raise CharacteriseError(f"{what}: the bracket is still {width * 1000:.2f} ps wide after {runs} runs, "
+                                    f"so it never resolves")
+
+        # Take the secant through the two measured points nearest the bracket
+        x = None
+        if slow < 2:
+            nearest = sorted(measured, key=lambda point: abs(point[0] - (passing[0] + failing[0]) / 2))[:2]
+            (x0, f0), (x1, f1) = nearest if len(nearest) == 2 else (nearest[0], nearest[0])
+            if f1 != f0:
+                estimate = x1 - f1 * (x1 - x0) / (f1 - f0)
+                if failing[0] < estimate < passing[0]:
+                    # Step at least half the tolerance in from either end, so that the bracket can close
+                    x = min(max(estimate, failing[0] + tolerance / 2), passing[0] - tolerance / 2)
+        if x is None:
+            x = (passing[0] + failing[0]) / 2
+            slow = 0
+        else:
+            slow += 1
+
+        record(x, run(x))
+        if passing[0] - failing[0] <= width / 2:
+            slow = 0
+
+
+def greatest(candidates, what):
+    """The greatest of several constraint values, such as the pulse widths for both stored levels."""
+    if not candidates:
+        raise CharacteriseError(f"{what}: no value to choose from")
+    return max(candidates)
+
+
+class ConstraintArc:
+    """One constraint table of a flip-flop, searched point by point in one ngspice session.
+
+    kind is setup, hold or width. For setup and hold, edge is the data edge (rise, fall) and the table runs
+    by data slew and clock slew. For width, edge is the clock level (high, low) and the table runs by clock
+    slew, the greater of the widths that store a 0 and a 1.
+    """
+
+    def __init__(self, cell, corner, netlist, kind, edge):
+        if kind not in ("setup", "hold", "width") or edge not in (("high", "low") if kind == "width" else
+                                                                  ("rise", "fall")):
+            raise CharacteriseError(f"no constraint {kind} {edge}")
+        self.cell = cell
+        self.corner = corner
+        self.netlist = netlist
+        self.kind = kind
+        self.edge = edge
+        self.clock = cell.flip_flop["clocked_on"]
+        self.data = cell.flip_flop["next_state"]
+        self.output, = cell.outputs
+        self.transients = 0
+
+    def label(self):
+        return f"{self.cell.name} {self.kind} {self.edge}, {self.corner.name}"
+
+    def deck(self):
+        lines = [header(self.corner, self.netlist, self.label())]
+        lines += source_lines("ck", self.clock, CLOCK_SLOTS)
+        lines += source_lines("d", self.data, DATA_SLOTS)
+        lines += [instance(self.cell), f"Cload {self.output} 0 {NOMINAL_LOAD_PF * 1000:g}f", ".end", ""]
+        return "\n".join(lines)
+
+    def stimulus(self, x, data_slew, clock_slew, stored):
+        """Clock and data waveforms, the stop time in ns and the bit that the tested edge must store."""
+        vdd = self.corner.vdd
+        clock_ramp, data_ramp = ramp_ns(clock_slew), ramp_ns(data_slew)
+        window = self.window(data_slew, clock_slew)[1]
+
+        # Store the other bit with a first clock pulse
+        if self.kind == "setup":
+            stored = 1 if self.edge == "rise" else 0
+        elif self.kind == "hold":
+            stored = 0 if self.edge == "rise" else 1
+        clock = Waveform(vdd, 0)
+        data = Waveform(vdd, 1 - stored)
+        low = clock.move(START_NS, clock_ramp, 1)
+        if self.kind == "width" and self.edge == "low":
+            # Hold the clock high, change the data and open the clock for x
+            start = data.move(low + GAP_NS, data_ramp, stored) + GAP_NS
+            end = clock.pulse(start, clock_ramp, x)
+            return clock.points, data.points, end + TAIL_NS, stored
+        low = clock.move(low + INIT_HIGH_NS, clock_ramp, 0) + GAP_NS
+
+        if self.kind == "width":
+            start = data.move(low, data_ramp, stored) + GAP_NS
+            end = clock.pulse(start, clock_ramp, x)
+            return clock.points, data.points, end + TAIL_NS, stored
+        if self.kind == "setup":
+            # Data's 50% point x before the clock's
+            edge = low + window + data_ramp / 2
+            clock.move(edge - clock_ramp / 2, clock_ramp, 1)
+            data.move(edge - x - data_ramp / 2, data_ramp, stored)
+            return clock.points, data.points, max(edge + clock_ramp / 2, edge - x + data_ramp / 2) + TAIL_NS, stored
+
+        # Hold: settle the data at the bit to store, then move it back x after the clock's 50% point
+        settled = data.move(low, data_ramp, stored) + GAP_NS
+        edge = settled + window + data_ramp / 2
+        clock.move(edge - clock_ramp / 2, clock_ramp, 1)
+        data.move(edge + x - data_ramp / 2, data_ramp, 1 - stored)
+        return clock.points, data.points, max(edge + clock_ramp / 2, edge + x + data_ramp / 2) + TAIL_NS, stored
+
+    def window(self, data_slew, clock_slew):
+        """Values searched, in ns: the top leaves the data settled long before the clock edge or long after it."""
+        if self.kind == "width":
+            return SEARCH_TOLERANCE_NS, ramp_ns(clock_slew) + 1.0
+        reach = 0.3 + ramp_ns(data_slew) + ramp_ns(clock_slew)
+        return -reach, reach
+
+    def transient(self, session, x, data_slew, clock_slew, stored=0):
+        """Clock-to-Q delay in ns at one value, or None where Q ends wrong or never crosses."""
+        vdd = self.corner.vdd
+        clock, data, stop, stored = self.stimulus(x, data_slew, clock_slew, stored)
+        direction = "rise" if stored else "fall"
+        self.transients += 1
+        values = session.measure(
+            settings("ck", clock, CLOCK_SLOTS) + settings("d", data, DATA_SLOTS) + [
+                "reset",
+                f"tran {TIME_STEP_PS:g}p {stop:.6f}n",
+                f"meas tran delay trig v({self.clock}) val={vdd * DELAY_THRESHOLD:g} rise=2 "
+                f"targ v({self.output}) val={vdd * DELAY_THRESHOLD:g} {direction}=LAST",
+                f"meas tran final find v({self.output}) at={stop - 0.01:.6f}n",
+            ], required=("final",), optional=("delay",))
+        if abs(values["final"] - stored * vdd) > SETTLE_SHARE * vdd:
+            return None
+        if values["delay"] is None or values["delay"] <= 0:
+            return None
+        return values["delay"] * 1e9
+
+    def search(self, session, data_slew, clock_slew, stored=0, guess=None):
+        low, high = self.window(data_slew, clock_slew)
+        what = (f"{self.label()} at data slew {data_slew * 1000:g} ps, clock slew {clock_slew * 1000:g} ps"
+                + (f", storing {stored}" if self.kind == "width" else ""))
+        reference = self.transient(session, high, data_slew, clock_slew, stored)
+        if reference is None:
+            raise CharacteriseError(f"{what}: Q is wrong with the data settled, at the top of the window")
+
+        def excess(x):
+            delay = self.transient(session, x, data_slew, clock_slew, stored)
+            return None if delay is None else delay / reference - 1 - PUSH_OUT_SHARE
+
+        value, spread = guess if guess else (None, 0.0)
+        return boundary(excess, low, high, top=-PUSH_OUT_SHARE, guess=value, spread=spread, what=what)
+
+    def table(self, session):
+        """Every point, each bracketed first around a guess from the points before it."""
+        if self.kind == "width":
+            found = {}
+            for index, slew in enumerate(SLEWS_NS):
+                for stored in (0, 1):
+                    found[(index, stored)] = self.search(session, NOMINAL_SLEW_NS, slew, stored,
+                                                         neighbour_guess(found, index, stored, SLEWS_NS, (0, 0)))
+            return [greatest([found[(index, stored)] for stored in (0, 1)], self.label())
+                    for index in range(len(SLEWS_NS))]
+        found = {}
+        for row, data_slew in enumerate(SLEWS_NS):
+            for column, clock_slew in enumerate(SLEWS_NS):
+                found[(row, column)] = self.search(session, data_slew, clock_slew,
+                                                   guess=neighbour_guess(found, row, column, SLEWS_NS, SLEWS_NS))
+        return [[found[(row, column)] for column in range(len(SLEWS_NS))] for row in range(len(SLEWS_NS))]
+
+    def run(self, folder):
+        session = Session(folder, self.deck())
+        try:
+            values = self.table(session)
+        finally:
+            session.close()
+        return {"values": values, "transients": self.transients}
+
+
+def neighbour_guess(found, row, column, row_slews, column_slews):
+    """A guess and its spread for a table point from the points found before it: the row above shifted by the
+    change along this row, or else the nearest neighbour, spread by a share of the slew between them."""
+    if row and column:
+        return found[(row - 1, column)] + found[(row, column - 1)] - found[(row - 1, column - 1)], PROBE_NS
+    if row:
+        return found[(row - 1, column)], PROBE_NS + PROBE_SHARE * (row_slews[row] - row_slews[row - 1])
+    if column:
+        return found[(row, column - 1)], PROBE_NS + PROBE_SHARE * (column_slews[column] - column_slews[column - 1])
+    return None
+
+
+# Flip-flop decks in batch mode
+
+# Windows of the clock deck and the state (clock, data, stored bit) that each ends in
+CLOCK_WINDOWS = (("q_rise", (1, 1, 1)), ("clock_fall_1", (0, 1, 1)), ("clock_rise_1", (1, 1, 1)),
+                 ("q_fall", (1, 0, 0)), ("clock_fall_0", (0, 0, 0)), ("clock_rise_0", (1, 0, 0)))
+DATA_WINDOWS = (("data_rise_low", (0, 1, 0)), ("data_fall_low", (0, 0, 0)),
+                ("data_rise_high", (1, 1, 0)), ("data_fall_high", (1, 0, 1)))
+CLOCK_RESULTS = ("delay_rise", "delay_fall", "low_rise", "high_rise", "low_fall", "high_fall",
+                 *(f"{kind}_{name}" for name, _ in CLOCK_WINDOWS for kind in ("charge", "settle")),
+                 "input_clock_rise_1", "input_clock_fall_1")
+DATA_RESULTS = tuple(f"{kind}_{name}" for name, _ in DATA_WINDOWS for kind in ("charge", "input", "settle"))
+LEAKAGE_RESULTS = ("supply", "input_clock", "input_data", "level")
+
+# Leakage states in the order the leakage deck visits them: clock, data, stored bit
+LEAKAGE_STATES = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (0, 1, 0), (1, 1, 1), (1, 0, 1), (0, 0, 1), (0, 1, 1))
+
+
+def clock_sequence(vdd, slew, load):
+    """Clock and data waveforms of one clock-to-Q point and the window of every measured edge, in ns.
+
+    A first clock pulse stores 0. Q then rises, holds for one clock, falls and holds for one clock, with the
+    data moved well inside the low phases.
+    """
+    clock_ramp, data_ramp = ramp_ns(slew), ramp_ns(NOMINAL_SLEW_NS)
+    clock = Waveform(vdd, 0)
+    data = Waveform(vdd, 0)
+    windows = {}
+    time = clock.move(START_NS, clock_ramp, 1) + INIT_HIGH_NS
+    time = clock.move(time, clock_ramp, 0) + GAP_NS
+
+    # Let the master settle after each data edge, because at ss it is still moving 0.2 ns on, and that
+    # energy would fall in the clock edge's window
+    time = data.move(time, data_ramp, 1) + QUIET_NS
+    for name, level, wait in (("q_rise", 1, settle_ns(load)), ("clock_fall_1", 0, QUIET_NS),
+                              ("clock_rise_1", 1, QUIET_NS), (None, 0, GAP_NS)):
+        end = clock.move(time, clock_ramp, level) + wait
+        if name:
+            windows[name] = (time, end)
+        time = end
+    time = data.move(time, data_ramp, 0) + QUIET_NS
+    for name, level, wait in (("q_fall", 1, settle_ns(load)), ("clock_fall_0", 0, QUIET_NS),
+                              ("clock_rise_0", 1, QUIET_NS)):
+        end = clock.move(time, clock_ramp, level) + wait
+        windows[name] = (time, end)
+        time = end
+    return clock.points, data.points, windows
+
+
+def data_sequence(vdd, slew):
+    """Clock and data waveforms of one data slew and the window of every measured edge, in ns.
+
+    A first clock pulse stores 0, and the data moves up and down with the clock low. With the clock high, each
+    data edge moves away from the bit that the clock edge before it stored, as when a register's input
+    changes after the edge.
+    """
+    clock_ramp, data_ramp = ramp_ns(NOMINAL_SLEW_NS), ramp_ns(slew)
+    clock = Waveform(vdd, 0)
+    data = Waveform(vdd, 0)
+    windows = {}
+    time = clock.move(START_NS, clock_ramp, 1) + INIT_HIGH_NS
+    time = clock.move(time, clock_ramp, 0) + QUIET_NS
+    for name, level in (("data_rise_low", 1), ("data_fall_low", 0)):
+        end = data.move(time, data_ramp, level) + QUIET_NS
+        windows[name] = (time, end)
+        time = end
+
+    # Store 0 and raise the data, then store 1 and lower it
+    time = clock.move(time, clock_ramp, 1) + QUIET_NS
+    end = data.move(time, data_ramp, 1) + QUIET_NS
+    windows["data_rise_high"] = (time, end)
+    time = clock.move(end, clock_ramp, 0) + QUIET_NS
+    time = clock.move(time, clock_ramp, 1) + settle_ns(NOMINAL_LOAD_PF)
+    end = data.move(time, data_ramp, 0) + QUIET_NS
+    windows["data_fall_high"] = (time, end)
+    return clock.points, data.points, windows
+
+
+def leakage_sequence(vdd):
+    """Clock and data waveforms that visit every leakage state, and each state's averaging window."""
+    ramp = ramp_ns(NOMINAL_SLEW_NS)
+    clock = Waveform(vdd, 0)
+    data = Waveform(vdd, 0)
+    time = clock.move(START_NS, ramp, 1) + INIT_HIGH_NS
+    time = clock.move(time, ramp, 0) + GAP_NS
+    windows = []
+    previous = (0, 0, 0)
+    for state in LEAKAGE_STATES:
+        if state[0] != previous[0]:
+            time = clock.move(time, ramp, state[0]) + GAP_NS
+        if state[1] != previous[1]:
+            time = data.move(time, ramp, state[1]) + GAP_NS
+        time += DWELL_NS
+        windows.append((time - AVERAGE_NS, time))
+        previous = state
+    return clock.points, data.points, windows
+
+
+def flip_flop_deck(cell, corner, netlist, title, runs):
+    """A batch deck with one transient for each table point.
+
+    runs holds (clock points, data points, load in pF, stop in ns, measurements), and each measurement is
+    (row, column, name, the text of its meas command after the name).
+    """
+    clock, data = cell.flip_flop["clocked_on"], cell.flip_flop["next_state"]
+    output, = cell.outputs
+    clock_slots = max(len(run[0]) for run in runs)
+    data_slots = max(len(run[1]) for run in runs)
+    lines = [header(corner, netlist, f"{cell.name} {title}, {corner.name}")]
+    lines += source_lines("ck", clock, clock_slots) + source_lines("d", data, data_slots)
+    lines += [instance(cell), ".param load=1f", f"Cload {output} 0 {{load}}", ".control"]
+    for clock_points, data_points, load, stop, measurements in runs:
+        lines += settings("ck", clock_points, clock_slots) + settings("d", data_points, data_slots)
+        lines += [f"alterparam load={load * 1000:.6g}f", "reset", f"tran {TIME_STEP_PS:g}p {stop + 0.05:.6f}n"]
+        for row, column, name, command in measurements:
+            lines.append(f"meas tran {name}_{row}_{column} {command}")
+        for row, column, name, _ in measurements:
+            lines.append(f'echo "result {row} {column} {name} $&{name}_{row}_{column}"')
+    lines += [f'echo "{END_OF_RESULTS}"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def clock_deck(cell, corner, netlist):
+    """Clock-to-Q delay, transition and energy at every clock slew and load, and the clock pin's own energy
+    and charge with Q steady."""
+    vdd = corner.vdd
+    clock = cell.flip_flop["clocked_on"]
+    output, = cell.outputs
+    half, low, high = (f"{vdd * share:g}" for share in (DELAY_THRESHOLD, SLEW_LOW, SLEW_HIGH))
+    runs = []
+    for row, slew in enumerate(SLEWS_NS):
+        for column, load in enumerate(cell.loads):
+            clock_points, data_points, windows = clock_sequence(vdd, slew, load)
+            stop = windows["clock_rise_0"][1]
+            measurements = [
+                ("delay_rise", f"trig v({clock}) val={half} rise=2 targ v({output}) val={half} rise=LAST"),
+                ("delay_fall", f"trig v({clock}) val={half} rise=4 targ v({output}) val={half} fall=LAST"),
+                ("low_rise", f"when v({output})={low} rise=LAST"),
+                ("high_rise", f"when v({output})={high} rise=LAST"),
+                ("low_fall", f"when v({output})={low} fall=LAST"),
+                ("high_fall", f"when v({output})={high} fall=LAST"),
+            ]
+            for name, _ in CLOCK_WINDOWS:
+                begin, end = windows[name]
+                measurements += [(f"charge_{name}", f"integ i(Vvdd) from={begin:.6f}n to={end:.6f}n"),
+                                 (f"settle_{name}", f"find v({output}) at={end:.6f}n")]
+            for name in ("clock_rise_1", "clock_fall_1"):
+                begin, end = windows[name]
+                measurements.append((f"input_{name}", f"integ i(Vck) from={begin:.6f}n to={end:.6f}n"))
+            runs.append((clock_points, data_points, load, stop,
+                         [(row, column, name, command) for name, command in measurements]))
+    return flip_flop_deck(cell, corner, netlist, f"{clock} to {output}", runs)
+
+
+def data_deck(cell, corner, netlist):
+    """Data pin energy and charge at every data slew, with the clock low and high."""
+    vdd = corner.vdd
+    output, = cell.outputs
+    runs = []
+    for row, slew in enumerate(SLEWS_NS):
+        clock_points, data_points, windows = data_sequence(vdd, slew)
+        measurements = []
+        for name, _ in DATA_WINDOWS:
+            begin, end = windows[name]
+            measurements += [(f"charge_{name}", f"integ i(Vvdd) from={begin:.6f}n to={end:.6f}n"),
+                             (f"input_{name}", f"integ i(Vd) from={begin:.6f}n to={end:.6f}n"),
+                             (f"settle_{name}", f"find v({output}) at={end:.6f}n")]
+        stop = windows[DATA_WINDOWS[-1][0]][1]
+        runs.append((clock_points, data_points, NOMINAL_LOAD_PF, stop,
+                     [(row, 0, name, command) for name, command in measurements]))
+    return flip_flop_deck(cell, corner, netlist, f"{cell.flip_flop['next_state']} energy", runs)
+
+
+def flip_flop_leakage_deck(cell, corner, netlist):
+    """One transient through every clock, data and stored state, averaging each state's supply currents."""
+    output, = cell.outputs
+    clock_points, data_points, windows = leakage_sequence(corner.vdd)
+    measurements = []
+    for row, (begin, end) in enumerate(windows):
+        measurements += [(row, 0, "supply", f"avg i(Vvdd) from={begin:.6f}n to={end:.6f}n"),
+                         (row, 0, "input_clock", f"avg i(Vck) from={begin:.6f}n to={end:.6f}n"),
+                         (row, 0, "input_data", f"avg i(Vd) from={begin:.6f}n to={end:.6f}n"),
+                         (row, 0, "level", f"find v({output}) at={end:.6f}n")]
+    run = (clock_points, data_points, NOMINAL_LOAD_PF, windows[-1][1], measurements)
+    return flip_flop_deck(cell, corner, netlist, "leakage", [run])
+
+
+def plan_flip_flop(cell, corner, netlist, workspace):
+    """The ngspice runs of a flip-flop: a session for each constraint table, then the batch decks."""
+    jobs = []
+    for kind, edges in (("setup", ("rise", "fall")), ("hold", ("rise", "fall")), ("width", ("high", "low"))):
+        for edge in edges:
+            jobs.append(((kind, edge), workspace / f"{kind}_{edge}", ConstraintArc(cell, corner, netlist, kind, edge)))
+    jobs += [(("clock",), workspace / "clock", clock_deck(cell, corner, netlist)),
+             (("data",), workspace / "data", data_deck(cell, corner, netlist)),
+             (("leakage",), workspace / "leakage", flip_flop_leakage_deck(cell, corner, netlist))]
+    return jobs
+
+
+def window_energy(values, point, name, window, supply, vdd, charged_load=0.0):
+    """Energy in pJ from VDD over one window, less the DC supply current of the state it ends in and less the
+    C V^2 of a load that it charges."""
+    begin, end = window
+    delivered = -(values[(*point, f"charge_{name}")] - supply * (end - begin) * 1e-9) * vdd
+    return (delivered - charged_load * 1e-12 * vdd * vdd) * 1e12
+
+
+def check_level(value, bit, corner, source, what):
+    if abs(value - bit * corner.vdd) > SETTLE_SHARE * corner.vdd:
+        raise CharacteriseError(f"{source}: Q was {value:.4g} V {what}, not within {SETTLE_SHARE:.0%} of "
+                                f"{bit * corner.vdd:g} V")
+
+
+def collect_flip_flop(cell, corner, jobs, outputs):
+    """Tables, constraints, pin energy, capacitance and leakage of a flip-flop from its finished runs."""
+    vdd = corner.vdd
+    clock, data = cell.flip_flop["clocked_on"], cell.flip_flop["next_state"]
+    output, = cell.outputs
+    found = {key: (folder, result) for (key, folder, _), result in zip(jobs, outputs)}
+    for key in (("leakage",), ("clock",), ("data",)):
+        if key not in found:
+            raise CharacteriseError(f"{cell.name}: no {key[0]} run")
+
+    # Leakage by state first, because energy is measured beyond it
+    folder, text = found[("leakage",)]
+    source = str(folder / "ngspice.out")
+    values = parse_results(text, LEAKAGE_RESULTS, len(LEAKAGE_STATES), 1, source)
+    leakage = []
+    supply = {}
+    for row, (clock_level, data_level, stored) in enumerate(LEAKAGE_STATES):
+        check_level(values[(row, 0, "level")], stored, corner, source, f"in leakage state {row}")
+        power = -values[(row, 0, "supply")] * vdd
+        power -= values[(row, 0, "input_clock")] * vdd * clock_level + values[(row, 0, "input_data")] * vdd * data_level
+        leakage.append(({clock: clock_level, data: data_level, output: stored}, power * 1e12))
+        supply[(clock_level, data_level, stored)] = values[(row, 0, "supply")]
+    ends = dict(CLOCK_WINDOWS + DATA_WINDOWS)
+
+    # Clock to Q, and the clock pin with Q steady
+    folder, text = found[("clock",)]
+    source = str(folder / "ngspice.out")
+    values = parse_results(text, CLOCK_RESULTS, len(SLEWS_NS), len(cell.loads), source)
+    tables = {edge: {kind: [[0.0] * len(cell.loads) for _ in SLEWS_NS] for kind in ("delay", "transition", "energy")}
+              for edge in ("rise", "fall")}
+    clock_energy = {name: [0.0] * len(SLEWS_NS) for name, _ in CLOCK_WINDOWS}
+    nominal_column = cell.loads.index(NOMINAL_LOAD_PF)
+    for row, slew in enumerate(SLEWS_NS):
+        for column, load in enumerate(cell.loads):
+            point = (row, column)
+            where = f"{source}: slew {slew} ns, load {load} pF"
+            windows = clock_sequence(vdd, slew, load)[2]
+            for name, state in CLOCK_WINDOWS:
+                check_level(values[(*point, f"settle_{name}")], state[2], corner, where, f"at the end of {name}")
+            for edge, low, high, sign in (("rise", "low_rise", "high_rise", 1), ("fall", "high_fall", "low_fall", -1)):
+                delay = values[(*point, f"delay_{edge}")] * 1e9
+                transition = (values[(*point, high)] - values[(*point, low)]) * 1e9
+                if delay <= 0 or transition <= 0:
+                    raise CharacteriseError(f"{where}: {edge} delay {delay:g} ns or transition {transition:g} ns "
+                                            f"is not positive")
+                window = f"q_{edge}"
+                tables[edge]["delay"][row][column] = delay
+                tables[edge]["transition"][row][column] = transition
+                tables[edge]["energy"][row][column] = window_energy(
+                    values, point, window, windows[window], supply[ends[window]], vdd, load if edge == "rise" else 0.0)
+            if column == nominal_column:
+                for name, state in CLOCK_WINDOWS[1:3] + CLOCK_WINDOWS[4:]:
+                    clock_energy[name][row] = window_energy(values, point, name, windows[name], supply[state], vdd)
+    arc = Arc(output, clock, "non_unate", tables)
+    nominal = (SLEWS_NS.index(NOMINAL_SLEW_NS), nominal_column)
+    capacitance = {clock: (-values[(*nominal, "input_clock_rise_1")] / vdd * 1e12,
+                           values[(*nominal, "input_clock_fall_1")] / vdd * 1e12)}
+
+    # Data pin with the clock high and low
+    folder, text = found[("data",)]
+    source = str(folder / "ngspice.out")
+    values = parse_results(text, DATA_RESULTS, len(SLEWS_NS), 1, source)
+    data_energy = {name: [0.0] * len(SLEWS_NS) for name, _ in DATA_WINDOWS}
+    for row, slew in enumerate(SLEWS_NS):
+        windows = data_sequence(vdd, slew)[2]
+        for name, state in DATA_WINDOWS:
+            check_level(values[(row, 0, f"settle_{name}")], state[2], corner, f"{source}: slew {slew} ns",
+                        f"at the end of {name}")
+            data_energy[name][row] = window_energy(values, (row, 0), name, windows[name], supply[state], vdd)
+    row = SLEWS_NS.index(NOMINAL_SLEW_NS)
+    capacitance[data] = (
+        greatest([-values[(row, 0, f"input_data_rise_{level}")] / vdd * 1e12 for level in ("low", "high")],
+                 f"{cell.name} {data} rise capacitance"),
+        greatest([values[(row, 0, f"input_data_fall_{level}")] / vdd * 1e12 for level in ("low", "high")],
+                 f"{cell.name} {data} fall capacitance"))
+    for pin, (rise, fall) in capacitance.items():
+        if rise <= 0 or fall <= 0:
+            raise CharacteriseError(f"{cell.name}: capacitance of {pin} is not positive ({rise:g}, {fall:g} pF): "
+                                    f"input source sense?")
+
+    # Default groups first, the state that the kit's own flip-flops give as their default
+    pin_energy = {
+        clock: [({data: 1, output: 1}, clock_energy["clock_rise_1"], clock_energy["clock_fall_1"]),
+                ({data: 0, output: 0}, clock_energy["clock_rise_0"], clock_energy["clock_fall_0"])],
+        data: [({clock: 1}, data_energy["data_rise_high"], data_energy["data_fall_high"]),
+               ({clock: 0}, data_energy["data_rise_low"], data_energy["data_fall_low"])],
+    }
+
+    # Constraint tables
+    constraints = {}
+    transients = 0
+    for key in (("setup", "rise"), ("setup", "fall"), ("hold", "rise"), ("hold", "fall"),
+                ("width", "high"), ("width", "low")):
+        if key not in found:
+            raise CharacteriseError(f"{cell.name}: no {' '.join(key)} run")
+        constraints[key] = found[key][1]["values"]
+        transients += found[key][1]["transients"]
+    return Result(cell, corner, [arc], capacitance, leakage, constraints, pin_energy, transients)

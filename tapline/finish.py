@@ -41,6 +41,15 @@ def frame(width):
     }
 
 
+def well_label(width):
+    """VDD text on the NWell, which only the tap ties to VDD.
+
+    Magic's resistance extraction keeps an unnamed well apart from VDD and then no longer matches
+    the schematic, so the well is named here.
+    """
+    return db.Text("VDD", width // 2, (row.NWELL_BOTTOM + row.NWELL_TOP) // 2)
+
+
 def trim_strap_pads(metal1, contacts, overhang):
     """Cut the side overhang of diffusion contact pads that sit on vertical straps.
 
@@ -136,6 +145,7 @@ def finish_leaf(source, cell, layermap, pad_overhang=None):
 
     # Wells, implant and outline
     put(row.NWELL, db.Region(shared["nwell"]))
+    top.shapes(layout.layer(*row.NWELL)).insert(well_label(width))
     pmos = take("pdiffusion")
     if not (pmos - db.Region(shared["psd"])).is_empty():
         raise FinishError(f"cell {cell.name} has P+ diffusion outside the pSD band")

@@ -151,10 +151,15 @@ def numbers(text, what):
         raise LibertyError(f"{what} holds a value that is not a number: {text!r}") from None
 
 
-class Table:
-    """A table of values by input slew (index_1, ns) and output load (index_2, pF)."""
+# Axis names and units of the table forms that the views read
+DELAY_AXES = (("slew", "ns"), ("load", "pF"))
+CONSTRAINT_AXES = (("data slew", "ns"), ("clock slew", "ns"))
 
-    def __init__(self, slews, loads, values):
+
+class Table:
+    """A table of values by input slew (index_1, ns) and output load (index_2, pF), or by the axes given."""
+
+    def __init__(self, slews, loads, values, axes=DELAY_AXES):
         if len(slews) < 2 or len(loads) < 2:
             raise LibertyError("a table needs at least two slews and two loads")
         if sorted(set(slews)) != list(slews) or sorted(set(loads)) != list(loads):
@@ -164,20 +169,21 @@ class Table:
         self.slews = list(slews)
         self.loads = list(loads)
         self.values = [list(row) for row in values]
+        self.axes = axes
 
     @classmethod
-    def from_group(cls, group):
+    def from_group(cls, group, axes=DELAY_AXES):
         what = f"{group.kind} table"
         slews = numbers(" ".join(group.complex.get("index_1", [[""]])[0]), what)
         loads = numbers(" ".join(group.complex.get("index_2", [[""]])[0]), what)
         rows = [numbers(text, what) for text in group.complex.get("values", [[]])[0]]
         if not slews or not loads:
             raise LibertyError(f"{what} has no index_1 or index_2")
-        return cls(slews, loads, rows)
+        return cls(slews, loads, rows, axes)
 
     def lookup(self, slew, load):
         """Bilinear value at a slew and load inside the table; a point outside is an error."""
-        for value, axis, label, unit in ((slew, self.slews, "slew", "ns"), (load, self.loads, "load", "pF")):
+        for value, axis, (label, unit) in ((slew, self.slews, self.axes[0]), (load, self.loads, self.axes[1])):
             if not axis[0] <= value <= axis[-1]:
                 raise LibertyError(f"{label} {value:g} {unit} is past the table range "
                                    f"{axis[0]:g} to {axis[-1]:g} {unit}")
@@ -192,6 +198,42 @@ class Table:
                 + (1 - u) * v * corner[row][column + 1] + u * v * corner[row + 1][column + 1])
 
 
+class Curve:
+    """A table of values by input slew alone (index_1, ns), such as a pulse width or a pin's own energy."""
+
+    def __init__(self, slews, values):
+        if len(slews) < 2:
+            raise LibertyError("a one-index table needs at least two slews")
+        if sorted(set(slews)) != list(slews):
+            raise LibertyError("table indices must rise strictly")
+        if len(values) != len(slews):
+            raise LibertyError(f"table of {len(values)} values does not fit {len(slews)} slews")
+        self.slews = list(slews)
+        self.values = list(values)
+
+    @classmethod
+    def from_group(cls, group):
+        what = f"{group.kind} table"
+        if "index_2" in group.complex:
+            raise LibertyError(f"{what} has an index_2, expected a one-index table")
+        slews = numbers(" ".join(group.complex.get("index_1", [[""]])[0]), what)
+        rows = [numbers(text, what) for text in group.complex.get("values", [[]])[0]]
+        if not slews:
+            raise LibertyError(f"{what} has no index_1")
+        if len(rows) != 1:
+            raise LibertyError(f"{what} has {len(rows)} rows of values, expected one")
+        return cls(slews, rows[0])
+
+    def lookup(self, slew):
+        """Linear value at a slew inside the table; a point outside is an error."""
+        if not self.slews[0] <= slew <= self.slews[-1]:
+            raise LibertyError(f"slew {slew:g} ns is past the table range {self.slews[0]:g} to {self.slews[-1]:g} ns")
+        index = _segment(self.slews, slew)
+        low, high = self.slews[index], self.slews[index + 1]
+        share = (slew - low) / (high - low)
+        return (1 - share) * self.values[index] + share * self.values[index + 1]
+
+
 def _segment(axis, value):
     return min(max(bisect_right(axis, value) - 1, 0), len(axis) - 2)
 
@@ -204,6 +246,15 @@ def related_groups(cell, output, kind, related):
     if len(found) > 1:
         found = [group for group in found if "when" not in group.attributes]
     return found
+
+
+def constraint(cell, pin, kind, related):
+    """The timing group of one constraint type (setup_rising, min_pulse_width) on an input pin."""
+    found = [group for group in cell.child("pin", pin).children("timing")
+             if group.attributes.get("timing_type") == kind and group.attributes.get("related_pin") == related]
+    if len(found) != 1:
+        raise LibertyError(f"cell {cell.name} pin {pin} has {len(found)} {kind} groups for {related}")
+    return found[0]
 
 
 def timing(cell, output, related):

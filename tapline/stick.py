@@ -2,6 +2,7 @@
 import heapq
 import random
 import re
+import sys
 from collections import Counter, defaultdict
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +10,8 @@ from pathlib import Path
 import klayout.db as db
 
 from tapline import row
-from tapline.finish import frame
+from tapline.finish import frame, well_label
+from tapline.rules import RuleError, load_rules
 
 # Columns sit on a 400 nm pitch, gates and diffusion contacts alternating
 SLOT = 400
@@ -30,6 +32,7 @@ ENDCAP = 180
 CUT = 160
 PAD_SIDE = 50
 POLY_PAD = 300
+POLY_SPACE = 180
 CHANNEL_POLY = (1685, 1815)
 POLY_WIRE = 130
 
@@ -74,6 +77,14 @@ def contact_level(net, kind):
     return LEVELS.index("M") if net == "VSS" else LEVELS.index("A")
 
 
+# Levels inside each Activ where a signal contact may sit when the router chooses
+CONTACT_CHOICES = {"n": ("M", "A"), "p": ("E", "G", "F")}
+
+
+def contact_choices(kind):
+    return [LEVELS.index(name) for name in CONTACT_CHOICES[kind]]
+
+
 def check_rules(rules):
     """Refuse a grid that the kit's rule values do not allow."""
     def nm(name):
@@ -98,6 +109,10 @@ def check_rules(rules):
         problems.append("NMOS contacts fall outside the NMOS Activ with Cnt.c")
     if LEVEL_Y["E"] - CUT // 2 - nm("Cnt.c") < P_ACTIV[0] or LEVEL_Y["F"] + CUT // 2 + nm("Cnt.c") > P_ACTIV[1]:
         problems.append("PMOS contacts fall outside the PMOS Activ with Cnt.c")
+    for kind, (low, high) in (("n", N_ACTIV), ("p", P_ACTIV)):
+        for name in CONTACT_CHOICES[kind]:
+            if LEVEL_Y[name] - CUT // 2 - nm("Cnt.c") < low or LEVEL_Y[name] + CUT // 2 + nm("Cnt.c") > high:
+                problems.append(f"a contact at level {name} falls outside the {kind.upper()}MOS Activ with Cnt.c")
     if LEVEL_Y["B"] - CUT // 2 - N_ACTIV[1] < nm("Cnt.e") or P_ACTIV[0] - LEVEL_Y["B"] - CUT // 2 < nm("Cnt.e"):
         problems.append("channel contacts come within Cnt.e of the Activ")
     if N_ACTIV[1] > row.NWELL_BOTTOM - nm("NW.d") or P_ACTIV[0] < row.NWELL_BOTTOM + nm("NW.c"):
@@ -106,6 +121,8 @@ def check_rules(rules):
         problems.append("the NMOS gates come within pSD.j of the pSD")
     if LANE[0] - (P_ACTIV[1] + ENDCAP) < nm("Gat.b"):
         problems.append("the poly lane comes within Gat.b of the gate end caps")
+    if POLY_SPACE < nm("Gat.b"):
+        problems.append("poly pads of one net are joined only when closer than Gat.b")
     if SLOT - POLY_PAD // 2 - GATE_LENGTH // 2 < nm("Gat.b"):
         problems.append("a poly pad comes within Gat.b of the gate one slot over")
     if problems:
@@ -199,14 +216,22 @@ def poly_chain(k, level):
     return ("c", k) if level == CHANNEL else ("v", k, level)
 
 
-def neighbours(columns, node):
-    """(node, kind) pairs one step away; kind is metal, poly, lane or via."""
+def neighbours(columns, node, contacts=frozenset()):
+    """(node, kind) pairs one step away; kind is metal, poly, lane, via or contact.
+
+    contacts holds the diffusion nodes ("d", column, side) whose contact level the router chooses.
+    """
     count = len(columns)
     kind = node[0]
     k = node[1]
     found = []
+    if kind == "d":
+        return [(("m", k, level), "contact") for level in contact_choices(node[2])]
     if kind == "m":
         level = node[2]
+        for side in ("n", "p"):
+            if ("d", k, side) in contacts and level in contact_choices(side):
+                found.append((("d", k, side), "contact"))
         for step in (-1, 1):
             if 0 <= k + step < count:
                 found.append((("m", k + step, level), "metal"))
@@ -266,11 +291,15 @@ class Problem:
     fixed: dict          # node -> net for contacts and gates
     terminals: dict      # net -> list of nodes
     static: set          # nets allowed on poly lanes
+    contacts: frozenset = frozenset()   # diffusion nodes whose contact level the router chooses
 
 
-def problem(columns, pins, static):
+def problem(columns, pins, static, choose_contacts=False):
+    """The routing task; with choose_contacts, each signal contact may sit at any level of
+    CONTACT_CHOICES, and the route decides."""
     fixed = {}
     terminals = defaultdict(list)
+    contacts = set()
     for k, column in enumerate(columns):
         if isinstance(column, Gate):
             fixed[("c", k)] = column.net
@@ -278,6 +307,12 @@ def problem(columns, pins, static):
         elif isinstance(column, Diffusion):
             for kind, net, contacted in (("p", column.p, column.p_contact), ("n", column.n, column.n_contact)):
                 if not contacted:
+                    continue
+                if choose_contacts and net not in SUPPLIES:
+                    node = ("d", k, kind)
+                    contacts.add(node)
+                    fixed[node] = net
+                    terminals[net].append(node)
                     continue
                 node = ("m", k, contact_level(net, kind))
                 fixed[node] = net
@@ -293,18 +328,22 @@ def problem(columns, pins, static):
             terminals[net].append(node)
     for net in SUPPLIES:
         terminals.pop(net, None)
-    return Problem(columns, fixed, dict(terminals), set(static))
+    for net, nodes in terminals.items():
+        if len(nodes) < 2:
+            raise StickError(f"net {net} has one terminal, at {nodes[0]}, and nothing to connect")
+    return Problem(columns, fixed, dict(terminals), set(static), frozenset(contacts))
 
 
 # Negotiated congestion routing
 
-STEP_COST = {"metal": 1.0, "via": 3.0, "poly": 2.0, "lane": 1.5}
+STEP_COST = {"metal": 1.0, "via": 3.0, "poly": 2.0, "lane": 1.5, "contact": 0.5}
 DATA_POLY_COST = 8.0
 PRESSURE_GROWTH = 1.2
 HISTORY_STEP = 1.0
 
 
-def route(task, iterations=60, verbose=False, seed=1):
+def route(task, iterations=60, verbose=False, seed=1, pressure_growth=PRESSURE_GROWTH, history_step=HISTORY_STEP,
+          data_poly_cost=DATA_POLY_COST):
     """Route every net of task; returns net -> set of used edges (pairs of nodes)."""
     history = defaultdict(float)
     usage = defaultdict(set)      # resource -> nets
@@ -316,8 +355,10 @@ def route(task, iterations=60, verbose=False, seed=1):
         for end in (a, b):
             found += break_zones(end)
         if a[0] == "m" and b[0] != "m" or b[0] == "m" and a[0] != "m":
-            metal, poly = (a, b) if a[0] == "m" else (b, a)
-            found += pad_zones(metal) + pad_zones(poly)
+            metal, other = (a, b) if a[0] == "m" else (b, a)
+            found += pad_zones(metal)
+            if other[0] != "d":
+                found += pad_zones(other)
         return found
 
     def claim(net, edges, sign):
@@ -347,7 +388,7 @@ def route(task, iterations=60, verbose=False, seed=1):
         if kind in ("poly", "lane") and net not in task.static:
             if kind == "lane":
                 return None
-            base = DATA_POLY_COST
+            base = data_poly_cost
         else:
             base = STEP_COST[kind]
         penalty = 0.0
@@ -371,7 +412,7 @@ def route(task, iterations=60, verbose=False, seed=1):
                 break
             if cost > best.get(node, float("inf")):
                 continue
-            for following, kind in neighbours(task.columns, node):
+            for following, kind in neighbours(task.columns, node, task.contacts):
                 step = step_cost(net, node, following, kind, pressure)
                 if step is None:
                     continue
@@ -419,8 +460,8 @@ def route(task, iterations=60, verbose=False, seed=1):
                 print(f"stick: routed {len(routes)} nets in {iteration + 1} iterations", flush=True)
             return routes
         for resource in shared:
-            history[resource] += HISTORY_STEP
-        pressure *= PRESSURE_GROWTH
+            history[resource] += history_step
+        pressure *= pressure_growth
     details = ", ".join(f"{resource} by {' and '.join(sorted(usage[resource]))}" for resource in sorted(shared, key=str)[:4])
     error = StickError(f"routing did not settle in {iterations} iterations: {len(shared)} resources shared, {details}")
     error.routes = routes
@@ -478,7 +519,13 @@ def draw(layout, name, columns, routes, pins, labels):
             top = LANE[1] if k in taps else P_ACTIV[1] + ENDCAP
             regions[row.GATPOLY].insert(box(x - GATE_LENGTH // 2, N_ACTIV[0] - ENDCAP, x + GATE_LENGTH // 2, top))
 
-    # Diffusion contacts and supply straps
+    # Diffusion contacts and supply straps, at the levels that the route chose where it did
+    chosen = defaultdict(set)
+    for edges in routes.values():
+        for a, b in edges:
+            if {a[0], b[0]} == {"d", "m"}:
+                diffusion, metal = (a, b) if a[0] == "d" else (b, a)
+                chosen[diffusion[1:]].add(metal[2])
     for k, column in enumerate(columns):
         if not isinstance(column, Diffusion):
             continue
@@ -486,9 +533,10 @@ def draw(layout, name, columns, routes, pins, labels):
         for kind, net, contacted in (("p", column.p, column.p_contact), ("n", column.n, column.n_contact)):
             if not contacted:
                 continue
-            y = LEVEL_Y[LEVELS[contact_level(net, kind)]]
-            regions[row.CONT].insert(box(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2))
-            regions[row.METAL1].insert(box(x - CUT // 2 - PAD_SIDE, y - CUT // 2, x + CUT // 2 + PAD_SIDE, y + CUT // 2))
+            for level in sorted(chosen.get((k, kind)) or [contact_level(net, kind)]):
+                y = LEVEL_Y[LEVELS[level]]
+                regions[row.CONT].insert(box(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2))
+                regions[row.METAL1].insert(box(x - CUT // 2 - PAD_SIDE, y - CUT // 2, x + CUT // 2 + PAD_SIDE, y + CUT // 2))
             if net == "VDD":
                 regions[row.METAL1].insert(box(x - CUT // 2 - PAD_SIDE, y - CUT // 2, x + CUT // 2 + PAD_SIDE, row.ROW_HEIGHT))
             if net == "VSS":
@@ -496,10 +544,13 @@ def draw(layout, name, columns, routes, pins, labels):
 
     # Routed wires, poly and contacts
     half = 80
+    pads = defaultdict(set)
     for net, edges in routes.items():
         for a, b in edges:
             (xa, ya), (xb, yb) = node_point(a), node_point(b)
             kinds = {a[0], b[0]}
+            if "d" in kinds:
+                continue
             if kinds == {"m"}:
                 regions[row.METAL1].insert(box(min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half))
             elif "m" in kinds:
@@ -508,6 +559,7 @@ def draw(layout, name, columns, routes, pins, labels):
                 regions[row.CONT].insert(box(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2))
                 regions[row.METAL1].insert(box(x - CUT // 2 - PAD_SIDE, y - half, x + CUT // 2 + PAD_SIDE, y + half))
                 regions[row.GATPOLY].insert(box(x - POLY_PAD // 2, y - POLY_PAD // 2, x + POLY_PAD // 2, y + POLY_PAD // 2))
+                pads[net].add((x, y))
             elif kinds == {"t"}:
                 regions[row.GATPOLY].insert(box(min(xa, xb) - POLY_WIRE // 2, LANE[0], max(xa, xb) + POLY_WIRE // 2, LANE[1]))
             elif kinds == {"c"}:
@@ -522,6 +574,16 @@ def draw(layout, name, columns, routes, pins, labels):
                     low = min(low, CHANNEL_POLY[0])
                     high = max(high, CHANNEL_POLY[1]) if "t" not in kinds else high
                 regions[row.GATPOLY].insert(box(xa - POLY_WIRE // 2, low, xa + POLY_WIRE // 2, high))
+
+    # Join poly pads of one net that sit closer than Gat.b in a row or a column
+    for net, points in pads.items():
+        for (x1, y1) in points:
+            for (x2, y2) in points:
+                if (x1, y1) >= (x2, y2) or (x1 != x2 and y1 != y2):
+                    continue
+                if abs(x1 - x2) + abs(y1 - y2) < POLY_PAD + POLY_SPACE:
+                    regions[row.GATPOLY].insert(box(min(x1, x2) - POLY_PAD // 2, min(y1, y2) - POLY_PAD // 2,
+                                                    max(x1, x2) + POLY_PAD // 2, max(y1, y2) + POLY_PAD // 2))
 
     # Pin pads and labels
     text_layer = cell.shapes(layout.layer(*row.METAL1_TEXT))
@@ -549,6 +611,7 @@ def draw(layout, name, columns, routes, pins, labels):
     regions[row.PR_BOUNDARY].insert(shared["outline"])
     for layer, region in regions.items():
         cell.shapes(layout.layer(*layer)).insert(region.merged())
+    cell.shapes(layout.layer(*row.NWELL)).insert(well_label(width))
     return cell
 
 
@@ -585,3 +648,41 @@ def text_map(columns, routes):
         heads.append(label[:5].ljust(5))
     lines.append("     " + " ".join(heads))
     return "\n".join(lines)
+
+
+# Drawing scripts
+
+def channel_pins(columns, inputs, output):
+    """Metal1 pin pads on the channel level: each input on its first gate's contact, the output on the first
+    diffusion column whose PMOS carries it."""
+    found = {}
+    for k, column in enumerate(columns):
+        if isinstance(column, Gate) and column.net in inputs and column.net not in found:
+            found[column.net] = ("m", k, CHANNEL)
+    for k, column in enumerate(columns):
+        if isinstance(column, Diffusion) and column.p == output:
+            found[output] = ("m", k, CHANNEL)
+            break
+    return found
+
+
+def draw_cell(path, name, schematic, columns, pins, labels, static, iterations, seed, choose_contacts=False):
+    """Check the grid and the columns, route them and write the cell."""
+    check_rules(load_rules())
+    check_schematic(columns, schematic, name, labels)
+    task = problem(columns, pins, static, choose_contacts)
+    routes = route(task, iterations=iterations, seed=seed, verbose=True)
+    write(path, name, columns, routes, pins, labels)
+
+
+def main(name, target, columns_of, draw):
+    """Run a drawing script's draw(target), and print the routed grid where routing fails."""
+    try:
+        draw(target)
+    except (StickError, RuleError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        routes = getattr(error, "routes", None)
+        if routes:
+            print(text_map(columns_of(), routes), file=sys.stderr)
+        sys.exit(1)
+    print(f"{name}: wrote {target}")

@@ -4,9 +4,11 @@ import re
 from itertools import product
 from pathlib import Path
 
-from tapline.characterise import KIT, NOMINAL_LOAD_PF, NOMINAL_SLEW_NS, CharacteriseError, read_toml
+from tapline.characterise import (KIT, NOMINAL_LOAD_PF, NOMINAL_SLEW_NS, PUSH_OUT_SHARE, CharacteriseError,
+                                  read_toml)
 from tapline.library import lef_size as read_lef_size
-from tapline.liberty import LibertyError, Table, read, related_groups, timing
+from tapline.liberty import (CONSTRAINT_AXES, DELAY_AXES, Curve, LibertyError, Table, constraint, read,
+                             related_groups, timing)
 from tapline.logic import Function, FunctionError
 
 # CoreSite
@@ -84,9 +86,48 @@ def signal_pins(cell, source):
     return pins
 
 
+class FlipFlop:
+    """The ff group of a cell: its state names, clock pin and next state."""
+
+    def __init__(self, cell, source):
+        groups = cell.children("ff")
+        where = f"cell {cell.name} in {source}"
+        if len(groups) != 1:
+            raise ViewError(f"{where} has {len(groups)} ff groups, expected one")
+        group = groups[0]
+        if len(group.arguments) != 2:
+            raise ViewError(f"{where}: its ff group names {len(group.arguments)} state variables, expected two")
+        self.state, self.inverted = group.arguments
+        for key in ("clocked_on", "next_state"):
+            if key not in group.attributes:
+                raise ViewError(f"{where}: its ff group has no {key}")
+        for key in group.attributes:
+            if key not in ("clocked_on", "next_state", "clear"):
+                raise ViewError(f"{where}: its ff group has {key}, which the views cannot print")
+        self.clear = group.attributes.get("clear")
+        self.clock = group.attributes["clocked_on"].strip()
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", self.clock):
+            raise ViewError(f"{where}: clocked_on {self.clock!r} is not a single pin, which the views cannot print")
+        try:
+            self.next_state = Function(group.attributes["next_state"])
+        except FunctionError as error:
+            raise ViewError(f"{where}: next_state: {error}") from None
+
+
+def flip_flop(cell, source):
+    """The cell's ff group, or None for a gate."""
+    return FlipFlop(cell, source) if cell.children("ff") else None
+
+
 def functions(cell, pins, source):
-    """Each output's function, checked against the cell's inputs."""
+    """Each output's function, checked against the cell's inputs and state variables."""
     inputs = [pin.name for pin in pins if pin.attributes["direction"] == "input"]
+    state = flip_flop(cell, source)
+    if state:
+        for name in [state.clock, *state.next_state.inputs]:
+            if name not in inputs:
+                raise ViewError(f"cell {cell.name} in {source}: its ff group uses {name}, which is not an input")
+        inputs = inputs + [state.state, state.inverted]
     found = {}
     for pin in pins:
         if pin.attributes["direction"] != "output":
@@ -101,6 +142,9 @@ def functions(cell, pins, source):
         for name in function.inputs:
             if name not in inputs:
                 raise ViewError(f"{where}: function uses {name}, which is not an input of the cell")
+        if state and set(function.inputs) - {state.state, state.inverted}:
+            raise ViewError(f"{where}: a flip-flop output that depends on more than its state, which the views "
+                            f"cannot print")
         found[pin.name] = function
     return found
 
@@ -130,15 +174,48 @@ def arcs(cell, outputs, source):
     return found
 
 
-def figure(group, kind, slew, load, where):
-    """One table value in the file's units; a missing table or a point past its range is an error."""
+def figure(group, kind, slew, load, where, axes=None):
+    """One table value in the file's units; a missing table or a point past its range is an error. With no
+    load, the table must have one index."""
     tables = group.children(kind)
     if len(tables) != 1:
         raise ViewError(f"{where} has {len(tables)} {kind} tables, expected one")
     try:
-        return Table.from_group(tables[0]).lookup(slew, load)
+        if load is None:
+            return Curve.from_group(tables[0]).lookup(slew)
+        return Table.from_group(tables[0], axes or DELAY_AXES).lookup(slew, load)
     except LibertyError as error:
         raise ViewError(f"{where}, {kind}: {error}") from None
+
+
+def constraint_group(cell, pin, kind, related, source):
+    try:
+        return constraint(cell, pin, kind, related)
+    except LibertyError as error:
+        raise ViewError(f"{source}: {error}") from None
+
+
+def sequential_figures(cell, state, source, data_slew=NOMINAL_SLEW_NS, clock_slew=NOMINAL_SLEW_NS):
+    """Setup, hold and pulse width of a flip-flop in ns at one data and clock slew:
+    {("setup", "rise"): ..., ("width", "high"): ...}."""
+    data, = state.next_state.inputs
+    where = f"cell {cell.name} pin {data} in {source}"
+    found = {}
+    for kind in ("setup", "hold"):
+        group = constraint_group(cell, data, f"{kind}_rising", state.clock, source)
+        for edge in ("rise", "fall"):
+            found[(kind, edge)] = figure(group, f"{edge}_constraint", data_slew, clock_slew, f"{where}, {kind}",
+                                         CONSTRAINT_AXES)
+    group = constraint_group(cell, state.clock, "min_pulse_width", state.clock, source)
+    where = f"cell {cell.name} pin {state.clock} in {source}, min_pulse_width"
+    found[("width", "high")] = figure(group, "rise_constraint", clock_slew, None, where)
+    found[("width", "low")] = figure(group, "fall_constraint", clock_slew, None, where)
+    return found
+
+
+def greater(first, second):
+    """The greater of two limits, for a check that takes one value for both data edges."""
+    return first if first >= second else second
 
 
 def write_all(files):
@@ -173,6 +250,9 @@ def verilog_model(library, name):
 
     # Look up every arc at the nominal point
     outputs = functions(cell, pins, library.name)
+    state = flip_flop(cell, library.name)
+    if state:
+        return "\n".join(lines + flip_flop_model(library, cell, pins, outputs, state))
     paths = []
     for output, related, group in arcs(cell, outputs, library.name):
         where = f"cell {name} pin {output} from {related} in {library.name}"
@@ -187,6 +267,49 @@ def verilog_model(library, name):
     lines += [f"  assign {output} = {function.verilog()};" for output, function in outputs.items()]
     lines += ["", "  specify", *paths, "  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
+
+
+def flip_flop_model(library, cell, pins, outputs, state):
+    """Module text of a flip-flop that starts unknown, as the cell powers up, and goes unknown again on a
+    timing violation."""
+    source = library.name
+    if state.clear:
+        raise ViewError(f"cell {cell.name} in {source} has a clear, which the views cannot print")
+    data = state.next_state.inputs
+    if len(data) != 1:
+        raise ViewError(f"cell {cell.name} in {source}: next_state uses {len(data)} pins, and the views print "
+                        f"setup and hold for one")
+    data, = data
+    names = [pin.name for pin in pins]
+
+    # Look up the paths and limits at the nominal point
+    paths = []
+    for output in outputs:
+        where = f"cell {cell.name} pin {output} from {state.clock} in {source}"
+        groups = related_groups(cell, output, "timing", state.clock)
+        if len(groups) != 1 or groups[0].attributes.get("timing_type") != "rising_edge":
+            raise ViewError(f"{where} has no single rising_edge arc")
+        rise = figure(groups[0], "cell_rise", NOMINAL_SLEW_NS, NOMINAL_LOAD_PF, where)
+        fall = figure(groups[0], "cell_fall", NOMINAL_SLEW_NS, NOMINAL_LOAD_PF, where)
+        paths.append(f"    (posedge {state.clock} => ({output} +: {data})) = ({rise:.3f}, {fall:.3f});")
+    limits = sequential_figures(cell, state, source)
+    setup = greater(limits[("setup", "rise")], limits[("setup", "fall")])
+    hold = greater(limits[("hold", "rise")], limits[("hold", "fall")])
+
+    lines = [f"module {cell.name} ({', '.join(names)});"]
+    lines += [f"  {pin.attributes['direction']} {pin.name};" for pin in pins]
+    lines += ["", f"  reg {state.state};", "  reg notifier;", ""]
+    lines += [f"  always @(posedge {state.clock}) {state.state} <= {state.next_state.verilog()};",
+              f"  always @(notifier) {state.state} <= 1'bx;"]
+    if any(state.inverted in function.inputs for function in outputs.values()):
+        lines.append(f"  wire {state.inverted} = ~{state.state};")
+    lines += [f"  assign {output} = {function.verilog()};" for output, function in outputs.items()]
+    lines += ["", "  specify", *paths,
+              f"    $setuphold(posedge {state.clock}, {data}, {setup:.3f}, {hold:.3f}, notifier);",
+              f"    $width(posedge {state.clock}, {limits[('width', 'high')]:.3f}, 0, notifier);",
+              f"    $width(negedge {state.clock}, {limits[('width', 'low')]:.3f}, 0, notifier);",
+              "  endspecify", "endmodule", "`endcelldefine", ""]
+    return lines
 
 
 # Datasheets
@@ -359,6 +482,7 @@ class Sheet:
             if other != layout:
                 raise ViewError(f"cell {name} has pins {other} in {source} but {layout} in {self.first.name}")
         self.outputs = functions(self.ours.cells[0], self.pins, self.first.name)
+        self.state = flip_flop(self.ours.cells[0], self.first.name)
         self.physical = not self.pins
         if self.physical != bool(self.description.get("physical", False)):
             raise ViewError(f"{description_path} and {self.first.name} disagree on whether {name} is physical")
@@ -387,6 +511,16 @@ class Sheet:
             kit_cell = self.kit.cells[0]
             self.kit_outputs = functions(kit_cell, signal_pins(kit_cell, self.kit.libraries[0].name),
                                          self.kit.libraries[0].name)
+            self.kit_state = flip_flop(kit_cell, self.kit.libraries[0].name)
+            if bool(self.kit_state) != bool(self.state):
+                raise ViewError(f"{description_path}: {self.kit.name} and {name} must both be flip-flops or both not")
+            self.kit_held = self.description.get("kit_held", {})
+            kit_inputs = [pin.name for pin in signal_pins(kit_cell, self.kit.libraries[0].name)
+                          if pin.attributes["direction"] == "input"]
+            for pin, value in self.kit_held.items():
+                if pin not in kit_inputs or pin in self.kit_pins.values() or value not in (0, 1):
+                    raise ViewError(f"{description_path}: kit_held must hold other inputs of {self.kit.name} at 0 "
+                                    f"or 1, not {pin} = {value!r}")
         elif not self.physical:
             raise ViewError(f"{description_path} names no kit_cell for {name}")
 
@@ -400,7 +534,9 @@ class Sheet:
 
     def text(self):
         lines = self.title() + self.function() + self.pin_table() + self.size()
-        if not self.physical:
+        if self.state:
+            lines += self.clock_timing() + self.constraints() + self.leakage() + self.pin_energy()
+        elif not self.physical:
             lines += self.timing() + self.leakage() + self.energy()
         return "\n".join(lines).rstrip("\n") + "\n"
 
@@ -427,6 +563,8 @@ class Sheet:
 
     def function(self):
         lines = ["## Function", ""]
+        if self.state:
+            return lines + self.flip_flop_function()
         if self.physical:
             return lines + [f"`{self.name}` is a physical cell with no signal pins, so it has no timing, energy "
                             f"or leakage figures.", ""]
@@ -525,21 +663,39 @@ class Sheet:
                       f"the tapline inputs ({pairs}).", "", *table(header, rows), ""]
         return lines
 
-    def leakage(self):
+    def leakage_states(self):
+        """Every state as (label, our pins, the kit's pins): inputs and, for a flip-flop, the stored bit."""
+        found = []
+        if self.state:
+            inputs = [pin.name for pin in self.pins if pin.name not in self.outputs]
+            for values in product((0, 1), repeat=len(inputs) + 1):
+                state = dict(zip(inputs, values))
+                stored = {self.state.state: values[-1], self.state.inverted: 1 - values[-1]}
+                state.update({name: function(stored) for name, function in self.outputs.items()})
+                kit_state = {self.kit_pins[pin]: value for pin, value in state.items()}
+                kit_state.update(self.kit_held)
+                label = ", ".join(f"{pin} = {value}" for pin, value in state.items())
+                found.append((label, state, kit_state))
+            return found
         kit_functions = {self.kit_pins[output]: self.kit_outputs[self.kit_pins[output]] for output in self.outputs}
-        ours = []
-        kits = []
-        labels = []
         for state in states(self.pins, self.outputs):
             inputs = {pin: value for pin, value in state.items() if pin not in self.outputs}
             kit_state = {self.kit_pins[pin]: value for pin, value in inputs.items()}
             kit_state.update({pin: function(kit_state) for pin, function in kit_functions.items()})
-            labels.append(", ".join(f"{pin} = {value}" for pin, value in inputs.items()))
+            found.append((", ".join(f"{pin} = {value}" for pin, value in inputs.items()), state, kit_state))
+        return found
+
+    def leakage(self):
+        ours = []
+        kits = []
+        labels = []
+        for label, state, kit_state in self.leakage_states():
+            labels.append(label)
             ours.append([leakage(cell, state, self.ours.where(index)) for index, cell in enumerate(self.ours.cells)])
             kits.append([leakage(cell, kit_state, self.kit.where(index)) for index, cell in enumerate(self.kit.cells)])
         cell_row = ["Cell", *(picowatts(fact(cell, "cell_leakage_power", side.where(index)))
                               for side in (self.ours, self.kit) for index, cell in enumerate(side.cells))]
-        header = ["Input state", *(f"{label} (pW)" for label in self.labels),
+        header = ["State" if self.state else "Input state", *(f"{label} (pW)" for label in self.labels),
                   *(f"Kit {label} (pW)" for label in self.labels)]
 
         # Give every state of a small cell, and the least and greatest of a larger one
@@ -547,6 +703,11 @@ class Sheet:
             rows = [[label, *map(picowatts, our), *map(picowatts, kit)] for label, our, kit in zip(labels, ours, kits)]
             note = ("The kit cell is set to the same state on the pins that stand for the tapline inputs. The cell row "
                     "is the cell_leakage_power of each file.")
+            if self.state:
+                held = " and ".join(f"{pin} at {value}" for pin, value in self.kit_held.items())
+                note = (f"{', '.join(self.outputs)} is the stored bit. The kit cell is set to the same state on the "
+                        f"pins that stand for the tapline pins" + (f", with {held}" if held else "")
+                        + ". The cell row is the cell_leakage_power of each file.")
         else:
             columns = list(zip(*[our + kit for our, kit in zip(ours, kits)]))
             rows = [["Least", *(picowatts(min(values)) for values in columns)],
@@ -574,4 +735,124 @@ class Sheet:
         if len(related) != len(set(related)):
             note += (" Where one input drives several outputs, each output's figure holds the energy of the whole "
                      "cell for that input's edges, so count only one of them.")
+        return ["## Energy", "", *table(header, rows), "", note, ""]
+
+    # Flip-flops
+
+    def flip_flop_function(self):
+        state, kit = self.state, self.kit_state
+        output, = self.outputs
+        lines = ["```", f"{state.state} = {state.next_state.text} at the rising edge of {state.clock}",
+                 *(f"{name} = {function.text}" for name, function in self.outputs.items()), "```", "",
+                 f"{output} is unknown at power-up and stays so until the first rising edge of {state.clock} "
+                 f"stores {state.next_state.text}, because the cell has no reset."]
+        text = (f"`{self.kit.name}` stores {kit.next_state.text} at the rising edge of {kit.clock}")
+        if kit.clear:
+            held = " and ".join(f"{pin} at {value}" for pin, value in self.kit_held.items())
+            text += f" and clears on `{kit.clear}`" + (f", which is held off with {held} in every kit figure" if held
+                                                      else "")
+        return lines + [text + ".", ""]
+
+    def clock_timing(self):
+        state = self.state
+        output, = self.outputs
+        kit_output, kit_clock = self.kit_pins[output], self.kit_pins[state.clock]
+        macro = self.description.get("macro_load")
+        loads = list(SHEET_LOADS_PF) + ([macro["load_pf"]] if macro else [])
+        rows = []
+        delays = {}
+        for index, label in enumerate(self.labels):
+            ours = self.ours.arc(index, output, state.clock)
+            kit = self.kit.arc(index, kit_output, kit_clock)
+            for load in loads:
+                row = [label, load_label(load)]
+                for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    value = figure(ours, kind, NOMINAL_SLEW_NS, load, self.ours.where(index, output, state.clock))
+                    delays[(label, load, kind)] = value
+                    row += [picoseconds(value), picoseconds(figure(kit, kind, NOMINAL_SLEW_NS, load,
+                                                                   self.kit.where(index, kit_output, kit_clock)))]
+                rows.append(row)
+        header = ["Corner", "Load (fF)", "Rise (ps)", "Kit", "Fall (ps)", "Kit",
+                  "Rise transition (ps)", "Kit", "Fall transition (ps)", "Kit"]
+        lines = ["## Timing", "",
+                 f"Every figure is at an input slew of {picoseconds(NOMINAL_SLEW_NS)} ps, with delays and transitions "
+                 f"taken at the same thresholds as the other cells of the library. The "
+                 f"{load_label(NOMINAL_LOAD_PF)} fF load is the point that the Verilog model quotes.", "",
+                 f"### {state.clock} to {output}", "",
+                 f"The kit columns are those of `{self.kit.name}` from {kit_clock} to {kit_output}.", "",
+                 *table(header, rows), ""]
+        if macro:
+            load = macro["load_pf"]
+            figures = " and ".join(
+                f"{picoseconds(delays[(label, load, 'cell_rise')])} ps rising and "
+                f"{picoseconds(delays[(label, load, 'cell_fall')])} ps falling at {label}" for label in self.labels)
+            lines += [f"In the radar macro {output} drives {macro['text'].rstrip('.')}, about "
+                      f"{load_label(load)} fF. At that load {state.clock} to {output} takes {figures}.", ""]
+        return lines
+
+    def constraints(self):
+        state, kit = self.state, self.kit_state
+        data, = state.next_state.inputs
+        ours = [sequential_figures(cell, state, self.ours.libraries[index].name)
+                for index, cell in enumerate(self.ours.cells)]
+        kits = [sequential_figures(cell, kit, self.kit.libraries[index].name)
+                for index, cell in enumerate(self.kit.cells)]
+        rows = []
+        for key, name, edge in ((("setup", "rise"), "Setup", f"{data} rising"),
+                                (("setup", "fall"), "Setup", f"{data} falling"),
+                                (("hold", "rise"), "Hold", f"{data} rising"),
+                                (("hold", "fall"), "Hold", f"{data} falling"),
+                                (("width", "high"), "Pulse width", f"{state.clock} high"),
+                                (("width", "low"), "Pulse width", f"{state.clock} low")):
+            rows.append([name, edge, *(picoseconds(figures[key]) for figures in ours),
+                         *(picoseconds(figures[key]) for figures in kits)])
+        header = ["Constraint", "Edge", *(f"{label} (ps)" for label in self.labels),
+                  *(f"Kit {label} (ps)" for label in self.labels)]
+        return [f"### Setup, hold and pulse width", "", *table(header, rows), "",
+                f"Every figure is at a {data} slew and a {state.clock} slew of {picoseconds(NOMINAL_SLEW_NS)} ps. "
+                f"Setup and hold run between the 50 % points of {data} and {state.clock}, so a negative hold lets "
+                f"{data} change before the clock edge, and a pulse width runs between the 50 % points of "
+                f"{state.clock}. Each tapline figure is the least at which {', '.join(self.outputs)} still ends at "
+                f"the right level with its {state.clock} to {', '.join(self.outputs)} delay at most "
+                f"{PUSH_OUT_SHARE * 100:g} % longer than with {data} settled long before.", ""]
+
+    def pin_energy(self):
+        state = self.state
+        data, = state.next_state.inputs
+        output, = self.outputs
+        kit_clock, kit_data, kit_output = (self.kit_pins[pin] for pin in (state.clock, data, output))
+
+        def own(side, index, pin):
+            cell = side.cells[index]
+            where = side.where(index, pin)
+            groups = related_groups(cell, pin, "internal_power", None)
+            if len(groups) != 1:
+                raise ViewError(f"{where} has {len(groups)} default internal_power groups, expected one")
+            return sum(figure(groups[0], kind, NOMINAL_SLEW_NS, None, where) for kind in ("rise_power", "fall_power"))
+
+        def switching(side, index, pin, clock):
+            cell = side.cells[index]
+            where = side.where(index, pin, clock)
+            groups = related_groups(cell, pin, "internal_power", clock)
+            if len(groups) != 1:
+                raise ViewError(f"{where} has {len(groups)} internal_power groups from {clock}, expected one")
+            return sum(figure(groups[0], kind, NOMINAL_SLEW_NS, NOMINAL_LOAD_PF, where)
+                       for kind in ("rise_power", "fall_power"))
+
+        rows = [[state.clock, f"rising and falling, {output} steady",
+                 *(femtojoules(own(self.ours, index, state.clock)) for index in range(len(self.labels))),
+                 *(femtojoules(own(self.kit, index, kit_clock)) for index in range(len(self.labels)))],
+                [data, "rising and falling",
+                 *(femtojoules(own(self.ours, index, data)) for index in range(len(self.labels))),
+                 *(femtojoules(own(self.kit, index, kit_data)) for index in range(len(self.labels)))],
+                [output, f"{state.clock} rising, {output} rising and falling",
+                 *(femtojoules(switching(self.ours, index, output, state.clock)) for index in range(len(self.labels))),
+                 *(femtojoules(switching(self.kit, index, kit_output, kit_clock)) for index in range(len(self.labels)))]]
+        header = ["Pin", "Edges", *(f"{label} (fJ)" for label in self.labels),
+                  *(f"Kit {label} (fJ)" for label in self.labels)]
+        note = (f"Each figure adds the internal energy of two edges at a slew of {picoseconds(NOMINAL_SLEW_NS)} ps, "
+                f"and the {output} figure is at a load of {load_label(NOMINAL_LOAD_PF)} fF. The {state.clock} and "
+                f"{data} figures are the default groups of each file, which repeat the state of its first group with "
+                f"a condition. The {output} figure leaves out the energy that charges the load itself, so you must "
+                f"add C V² for every rising edge of {output}.")
         return ["## Energy", "", *table(header, rows), "", note, ""]

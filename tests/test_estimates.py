@@ -16,18 +16,31 @@ from tapline.characterise import read_corners  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 SCHEMATIC = ROOT / "cells" / "tapline_dly_1" / "tapline_dly_1.cdl"
+FLIP_FLOP = ROOT / "cells" / "tapline_sdff_1" / "tapline_sdff_1.cdl"
 LIBRARIES = {"tt": ROOT / "lib" / "tapline_tt_1p20V_25C.lib", "ss": ROOT / "lib" / "tapline_ss_1p08V_125C.lib"}
 EPSILON_0 = 8.854e-12
 
 
-def schematic_netlist(folder):
+def schematic_netlist(folder, schematic=SCHEMATIC):
     """The CDL with its MOS lines as instances of the kit's model subcircuits, as ngspice needs."""
-    text = SCHEMATIC.read_text()
+    text = schematic.read_text()
     text = re.sub(r"^M", "XM", text, flags=re.MULTILINE)
     text = re.sub(r"^\*\.PININFO.*$", "", text, flags=re.MULTILINE)
-    path = folder / "tapline_dly_1.cir"
+    path = folder / f"{schematic.stem}.cir"
     path.write_text(text)
     return path
+
+
+def run_estimate(folder, deck):
+    """Rise and fall figures that a deck echoes as 'estimate NAME VALUE'."""
+    (folder / "deck.cir").write_text(deck)
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    output = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
+                            capture_output=True, text=True).stdout
+    found = dict(re.findall(r"^estimate (\w+) (\S+)$", output, re.MULTILINE))
+    assert set(found) == {"rise", "fall"}, f"schematic run printed no delays:\n{output[-2000:]}"
+    return float(found["rise"]) * 1e9, float(found["fall"]) * 1e9
 
 
 def schematic_delays(folder, corner, slew, load):
@@ -52,14 +65,38 @@ echo "estimate fall $&fall"
 .endc
 .end
 """
-    (folder / "deck.cir").write_text(deck)
-    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    environment = dict(os.environ, PDK_ROOT=str(KIT.parent), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    output = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=environment,
-                            capture_output=True, text=True).stdout
-    found = dict(re.findall(r"^estimate (\w+) (\S+)$", output, re.MULTILINE))
-    assert set(found) == {"rise", "fall"}, f"schematic run printed no delays:\n{output[-2000:]}"
-    return float(found["rise"]) * 1e9, float(found["fall"]) * 1e9
+    return run_estimate(folder, deck)
+
+
+def schematic_clock_to_q(folder, corner, slew, load):
+    """CK to Q rise and fall delays (ns) of the flip-flop's schematic: a clock period of 8 ns, D moved at the
+    middle of each low phase, 0 stored by the first edge, Q up at the second and down at the third."""
+    netlist = schematic_netlist(folder, FLIP_FLOP)
+    ramp = slew / 0.6
+    vdd = corner.vdd
+    clock = " ".join(f"{start:g}n 0 {start + ramp:.6g}n {vdd:g} {start + 4:g}n {vdd:g} {start + 4 + ramp:.6g}n 0"
+                     for start in (1, 9, 17))
+    data = f"0 0 6n 0 6.05n {vdd:g} 14n {vdd:g} 14.05n 0"
+    deck = f"""* tapline_sdff_1 schematic clock to Q
+.lib cornerMOSlv.lib mos_{corner.process}
+.include {netlist}
+.temp {corner.temp:g}
+Vvdd VDD 0 {vdd:g}
+Vvss VSS 0 0
+Vck CK 0 pwl(0 0 {clock})
+Vd D 0 pwl({data})
+X1 CK D Q VDD VSS tapline_sdff_1
+Cq Q 0 {load * 1e3:g}f
+.control
+tran 1p 24n
+meas tran rise trig v(CK) val={vdd / 2:g} rise=2 targ v(Q) val={vdd / 2:g} rise=1
+meas tran fall trig v(CK) val={vdd / 2:g} rise=3 targ v(Q) val={vdd / 2:g} fall=1
+echo "estimate rise $&rise"
+echo "estimate fall $&fall"
+.endc
+.end
+"""
+    return run_estimate(folder, deck)
 
 
 def gate_capacitance(pin):
@@ -153,6 +190,23 @@ def test_capacitance_against_gate_area():
     measured = pin.number("capacitance") * 1e3
     print(f"A: Liberty {measured:.3f} fF, gate area estimate {estimate:.3f} fF")
     assert capacitance_problems(measured, estimate) == []
+
+
+@pytest.mark.parametrize("corner_name", ["tt"])
+def test_clock_to_q_against_schematic(corner_name, tmp_path):
+    """At slew 60 ps and the macro's 150 fF, Q rises about 20% slower than it falls, so a swap shows as well as
+    a factor of 2. The extraction adds wire resistance and capacitance, which a 20% match allows."""
+    slew, load = 0.06, 0.15
+    corner = read_corners(ROOT / "signoff" / "tapline.limits.toml")[corner_name]
+    cell = liberty.read(LIBRARIES[corner_name]).child("cell", "tapline_sdff_1")
+    timing = liberty.related_groups(cell, "Q", "timing", "CK")
+    assert len(timing) == 1 and timing[0].attributes.get("timing_type") == "rising_edge"
+    table = (liberty.Table.from_group(timing[0].child("cell_rise")).lookup(slew, load),
+             liberty.Table.from_group(timing[0].child("cell_fall")).lookup(slew, load))
+    schematic = schematic_clock_to_q(tmp_path, corner, slew, load)
+    print(f"CK to Q at {corner_name}: Liberty {table[0] * 1e3:.1f}/{table[1] * 1e3:.1f} ps, "
+          f"schematic {schematic[0] * 1e3:.1f}/{schematic[1] * 1e3:.1f} ps (rise/fall)")
+    assert delay_problems(table, schematic) == []
 
 
 # Side inputs that the characteriser holds low

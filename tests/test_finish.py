@@ -66,6 +66,15 @@ def test_outline_rounds_up_to_sites():
     assert layer(layout, row.NWELL).bbox() == db.Box(-240, 1750, 3600, 4170)
 
 
+def test_well_is_named_vdd():
+    print("finishing a cell and reading the text on its NWell")
+    layout = finish_leaf(*generated(width=3320), LAYERMAP)
+    top = layout.top_cell()
+    texts = [shape.text for shape in top.shapes(layout.find_layer(*row.NWELL)).each() if shape.is_text()]
+    assert [text.string for text in texts] == ["VDD"]
+    assert not layer(layout, row.NWELL).interacting(db.Region(db.Box(texts[0].x, texts[0].y, texts[0].x + 1, texts[0].y + 1))).is_empty()
+
+
 # Metal at the side edges
 
 def test_metal_at_side_edge_passes():

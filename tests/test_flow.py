@@ -14,7 +14,10 @@ from write_netlist import netlist  # noqa: E402
 GENERATOR = ROOT / "flow" / "write_netlist.py"
 COMMITTED = ROOT / "flow" / "tapline_block.v"
 CONFIG = ROOT / "flow" / "config.mk"
+CONSTRAINTS = ROOT / "flow" / "constraint.sdc"
+SKIP_CLOCK_TREE = ROOT / "flow" / "skip_clock_tree.tcl"
 SITE_WIDTH = 0.48
+ROW_HEIGHT = 3.78
 LATCH_UP_DISTANCE = 20.0
 
 
@@ -45,10 +48,27 @@ def config_value(name):
     return found[0]
 
 
+def follow_shift_chain(instances):
+    """Flip-flops in order from SDI: [(name, q_net)]."""
+    chain = []
+    net = "SDI"
+    while True:
+        loads = [(name, pins) for name, (master, pins) in instances.items()
+                 if master == "tapline_sdff_1" and pins["D"] == net]
+        assert len(loads) <= 1, f"{net} drives {len(loads)} flip-flops"
+        if not loads:
+            return chain
+        name, pins = loads[0]
+        assert sorted(pins) == ["CK", "D", "Q"]
+        assert pins["CK"] == "SCK"
+        chain.append((name, pins["Q"]))
+        net = pins["Q"]
+
+
 # Generator
 
-@pytest.mark.parametrize("stages", [8, 12])
-def test_netlist_chains_stages_and_selects_taps(stages, tmp_path):
+@pytest.mark.parametrize("stages, bits", [(4, 2), (8, 3), (12, 4), (16, 4)])
+def test_netlist_chains_stages_and_selects_taps(stages, bits, tmp_path):
     output = tmp_path / "block.v"
     result = generate(str(stages), output=output)
     assert result.returncode == 0, result.stderr
@@ -59,10 +79,12 @@ def test_netlist_chains_stages_and_selects_taps(stages, tmp_path):
     design, ports, directions, instances = parse(text)
     muxes = stages // 4
     outputs = [f"OUT{index}" for index in range(muxes)]
+    upper = [f"S{bit}" for bit in range(2, bits)]
     assert design == "tapline_block"
-    assert sorted(ports) == sorted(["IN", "S0", "S1", "LAST", *outputs])
-    assert directions == {"IN": "input", "S0": "input", "S1": "input", "LAST": "output", **dict.fromkeys(outputs, "output")}
-    assert len(instances) == stages + muxes
+    assert sorted(ports) == sorted(["IN", "SCK", "SDI", "LAST", *outputs, *upper])
+    assert directions == {"IN": "input", "SCK": "input", "SDI": "input", "LAST": "output",
+                          **dict.fromkeys(outputs, "output"), **dict.fromkeys(upper, "output")}
+    assert len(instances) == stages + muxes + bits
 
     # Follow the chain from IN to LAST
     taps = []
@@ -78,11 +100,49 @@ def test_netlist_chains_stages_and_selects_taps(stages, tmp_path):
     assert len(set(taps)) == stages
 
     # Check that tap k reaches data input k % 4 of multiplexer k // 4
+    chain = follow_shift_chain(instances)
+    selects = [net for name, net in chain]
     for index in range(muxes):
         master, pins = instances[f"mux{index}"]
         assert master == "tapline_mux4_1"
         assert pins == {"D0": taps[4 * index], "D1": taps[4 * index + 1], "D2": taps[4 * index + 2],
-                        "D3": taps[4 * index + 3], "S0": "S0", "S1": "S1", "Y": outputs[index]}
+                        "D3": taps[4 * index + 3], "S0": selects[0], "S1": selects[1], "Y": outputs[index]}
+
+
+@pytest.mark.parametrize("stages, bits", [(4, 2), (8, 3), (12, 4)])
+def test_select_bit_k_is_k_flip_flops_from_sdi(stages, bits):
+    print(f"following the shift chain of {stages} stages from SDI")
+    design, ports, directions, instances = parse(netlist(stages))
+    chain = follow_shift_chain(instances)
+    assert len(chain) == bits
+    assert len([master for master, pins in instances.values() if master == "tapline_sdff_1"]) == bits
+
+    # Check what each bit drives, by its distance from SDI
+    for bit, (name, net) in enumerate(chain):
+        assert name == f"bit{bit}"
+        loads = [(instance, pin) for instance, (master, pins) in instances.items()
+                 for pin, value in pins.items() if value == net and pin not in ("Q", "Y", "T")]
+        muxes = sorted(instance for instance, (master, pins) in instances.items() if master == "tapline_mux4_1")
+        next_bit = [(chain[bit + 1][0], "D")] if bit + 1 < bits else []
+        if bit < 2:
+            assert sorted(loads) == sorted([(mux, f"S{bit}") for mux in muxes] + next_bit)
+            assert net not in ports
+        else:
+            assert sorted(loads) == sorted(next_bit)
+            assert net == f"S{bit}" and directions[net] == "output"
+
+
+def test_first_bit_sent_ends_farthest_from_sdi():
+    design, ports, directions, instances = parse(netlist(8))
+    chain = follow_shift_chain(instances)
+
+    # Shift the code 6 (binary 110) in, most significant bit first
+    state = {name: None for name, net in chain}
+    for sent in (1, 1, 0):
+        print(f"rising SCK edge with SDI at {sent}")
+        values = {"SDI": sent, **{net: state[name] for name, net in chain}}
+        state = {name: values[instances[name][1]["D"]] for name, net in chain}
+    assert [state[f"bit{bit}"] for bit in range(3)] == [0, 1, 1]
 
 
 def test_netlist_to_standard_output():
@@ -91,6 +151,8 @@ def test_netlist_to_standard_output():
     assert result.stdout == netlist(4)
     assert "tapline_mux4_1 mux0" in result.stdout
     assert "mux1" not in result.stdout
+    assert "tapline_sdff_1 bit1" in result.stdout
+    assert "bit2" not in result.stdout
 
 
 def test_committed_netlist_is_current():
@@ -139,6 +201,31 @@ def test_tap_distance_in_whole_sites_within_latch_up_rule():
     assert distance <= LATCH_UP_DISTANCE
 
 
+def test_core_is_whole_sites_and_rows_inside_the_die():
+    die = [float(value) for value in config_value("DIE_AREA").split()]
+    core = [float(value) for value in config_value("CORE_AREA").split()]
+    sites = (core[2] - core[0]) / SITE_WIDTH
+    rows = (core[3] - core[1]) / ROW_HEIGHT
+    print(f"core of {sites:g} sites by {rows:g} rows")
+    assert sites == pytest.approx(round(sites), abs=1e-9)
+    assert rows == pytest.approx(round(rows), abs=1e-9)
+    assert die[0] <= core[0] < core[2] <= die[2]
+    assert die[1] <= core[1] < core[3] <= die[3]
+
+
 def test_fill_cells_are_fill_only():
     assert config_value("FILL_CELLS").split() == ["sg13g2_fill_1", "sg13g2_fill_2"]
 
+
+def test_clock_tree_and_hold_repair_are_skipped():
+    print(f"reading {CONFIG.name}, {SKIP_CLOCK_TREE.name} and {CONSTRAINTS.name}")
+    assert config_value("PRE_CTS_TCL") == "$(FLOW_DIR)/skip_clock_tree.tcl"
+    assert config_value("SKIP_CTS_REPAIR_TIMING") == "1"
+    assert config_value("DONT_BUFFER_PORTS") == "1"
+    assert config_value("SKIP_INCREMENTAL_REPAIR") == "1"
+
+    # Check that the skipped net is the net of every clock
+    clocks = re.findall(r"^create_clock .*\[get_ports (\w+)\]\s*$", CONSTRAINTS.read_text(), re.M)
+    skipped = re.findall(r"^set_cts_config -skip_nets (\w+)\s*$", SKIP_CLOCK_TREE.read_text(), re.M)
+    assert clocks == ["SCK"]
+    assert skipped == clocks

@@ -15,13 +15,19 @@ from tapline.stick import Break, Diffusion, Gate, StickError  # noqa: E402
 
 MUX_SCRIPT = ROOT / "cells" / "tapline_mux4_1" / "tapline_mux4_1.py"
 MUX_SCHEMATIC = ROOT / "cells" / "tapline_mux4_1" / "tapline_mux4_1.cdl"
+FLIP_FLOP_SCRIPT = ROOT / "cells" / "tapline_sdff_1" / "tapline_sdff_1.py"
+FLIP_FLOP_SCHEMATIC = ROOT / "cells" / "tapline_sdff_1" / "tapline_sdff_1.cdl"
 
 
-def mux_module():
-    spec = importlib.util.spec_from_file_location("tapline_mux4_1_drawing", MUX_SCRIPT)
+def drawing_module(script):
+    spec = importlib.util.spec_from_file_location(script.stem + "_drawing", script)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def mux_module():
+    return drawing_module(MUX_SCRIPT)
 
 
 def changed_rules(**values):
@@ -76,6 +82,11 @@ def test_inverter_matches_its_schematic(tmp_path):
 def test_multiplexer_drawing_matches_its_schematic():
     module = mux_module()
     stick.check_schematic(module.columns(), MUX_SCHEMATIC, "tapline_mux4_1", module.LABELS)
+
+
+def test_flip_flop_drawing_matches_its_schematic():
+    module = drawing_module(FLIP_FLOP_SCRIPT)
+    stick.check_schematic(module.columns(), FLIP_FLOP_SCHEMATIC, "tapline_sdff_1", module.LABELS)
 
 
 def test_drawing_with_a_wrong_gate_fails(tmp_path):
@@ -140,6 +151,54 @@ def test_inverter_routes_and_draws(tmp_path):
     assert outline.width() % row.SITE_WIDTH == 0
     metal = db.Region(cell.begin_shapes_rec(layout.layer(*row.METAL1)))
     assert metal.bbox().left >= 0 and metal.bbox().right <= outline.right
+    wells = [shape.text.string for shape in cell.shapes(layout.layer(*row.NWELL)).each() if shape.is_text()]
+    assert wells == ["VDD"]
+
+
+def drawn_layer(path, layer):
+    layout = db.Layout()
+    layout.read(str(path))
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def test_chosen_contacts_sit_where_the_route_put_them(tmp_path):
+    columns = INVERTER + [Break()]
+    pins = {"A": ("m", 1, stick.CHANNEL), "Y": ("m", 3, stick.CHANNEL)}
+    task = stick.problem(columns, pins, static=(), choose_contacts=True)
+    assert task.contacts == {("d", 2, "p"), ("d", 2, "n")}
+    routes = stick.route(task, iterations=5)
+    levels = {a[1:]: b[2] for edges in routes.values() for a, b in
+              [edge if edge[0][0] == "d" else edge[::-1] for edge in edges] if a[0] == "d"}
+    assert set(levels) == {(2, "p"), (2, "n")}
+    assert levels[(2, "n")] in stick.contact_choices("n") and levels[(2, "p")] in stick.contact_choices("p")
+    path = tmp_path / "inv.gds"
+    stick.write(path, "inv", columns, routes, pins)
+    contacts = drawn_layer(path, row.CONT)
+    for side, level in levels.items():
+        x, y = stick.slot_x(side[0]), stick.LEVEL_Y[stick.LEVELS[level]]
+        assert not contacts.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).is_empty()
+
+
+def test_net_with_one_terminal_fails():
+    columns = [Diffusion("VDD", "VSS"), Gate("A"), Diffusion("Y", "Z")]
+    with pytest.raises(StickError, match="net Z has one terminal"):
+        stick.problem(columns, {"A": ("m", 1, stick.CHANNEL), "Y": ("m", 2, stick.CHANNEL)}, static=())
+
+
+def test_poly_pads_of_one_net_one_slot_apart_are_joined(tmp_path):
+    # the gate's contact and a contact one column over on its channel poly leave 100 nm of space
+    columns = INVERTER + [Break(), Break()]
+    channel = stick.CHANNEL
+    routes = {"A": {(("c", 1), ("m", 1, channel)), (("c", 1), ("c", 2)), (("c", 2), ("m", 2, channel)),
+                    (("m", 1, channel), ("m", 2, channel))},
+              "Y": {(("m", 2, stick.LEVELS.index("A")), ("m", 3, stick.LEVELS.index("A"))),
+                    (("m", 2, stick.LEVELS.index("E")), ("m", 3, stick.LEVELS.index("E"))),
+                    (("m", 3, stick.LEVELS.index("A")), ("m", 3, stick.LEVELS.index("E")))}}
+    path = tmp_path / "pads.gds"
+    stick.write(path, "pads", columns, routes, {"A": ("m", 1, channel)})
+    poly = drawn_layer(path, row.GATPOLY)
+    assert poly.space_check(stick.POLY_SPACE).count() == 0
+    assert poly.notch_check(stick.POLY_SPACE).count() == 0
 
 
 def test_pin_pads_side_by_side_do_not_settle():
@@ -156,7 +215,7 @@ def test_pin_on_another_nets_contact_fails():
 def test_unreachable_terminal_fails():
     # a pin on VDD's contact level of the supply column can only be reached through VDD itself
     columns = [Diffusion("VDD", "VSS"), Gate("A"), Diffusion("VDD", "Y")]
-    task = stick.problem(columns, {"Y": ("m", 2, stick.CHANNEL)}, static=())
+    task = stick.problem(columns, {"A": ("m", 1, stick.CHANNEL), "Y": ("m", 2, stick.CHANNEL)}, static=())
     task.terminals["Y"].append(("m", 0, stick.LEVELS.index("G")))
     for level in range(len(stick.LEVELS)):
         if level != stick.LEVELS.index("G"):
@@ -174,6 +233,15 @@ def test_routing_that_does_not_settle_fails_with_its_conflicts():
         stick.route(task, iterations=1, seed=module.SEED)
     assert caught.value.routes
     assert "lane" in stick.text_map(placed, caught.value.routes)
+
+
+def test_flip_flop_routes_the_same_twice():
+    module = drawing_module(FLIP_FLOP_SCRIPT)
+    placed = module.columns()
+    pads = module.pins(placed)
+    runs = [stick.route(stick.problem(placed, pads, static=(), choose_contacts=True),
+                        iterations=module.ITERATIONS, seed=module.SEED) for _ in range(2)]
+    assert runs[0] == runs[1]
 
 
 def test_multiplexer_routes_the_same_twice():

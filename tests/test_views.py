@@ -298,3 +298,154 @@ def test_energy_takes_the_default_of_state_groups():
     doubled = text.replace('        when : "!A&B";\n', "")
     with pytest.raises(ViewError, match="2 internal_power groups"):
         views.energy(liberty.parse(doubled).child("cell", "mux"), "Y", "S", "test")
+
+
+# Flip-flops
+
+def test_model_of_flip_flop():
+    print("writing the model of tapline_sdff_1")
+    lines = verilog_model(Library(LIB_TT), "tapline_sdff_1").splitlines()
+    assert "module tapline_sdff_1 (CK, D, Q);" in lines
+    assert lines.index("  input CK;") < lines.index("  input D;") < lines.index("  output Q;")
+    assert "  always @(posedge CK) IQ <= D;" in lines
+    assert "  always @(notifier) IQ <= 1'bx;" in lines
+    assert "  assign Q = IQ;" in lines
+
+    # Check the path against cell_rise and cell_fall at 60 ps and 4 fF, and the limits at 60 ps and 60 ps
+    assert "    (posedge CK => (Q +: D)) = (0.183, 0.204);" in lines
+    assert "    $width(posedge CK, 0.099, 0, notifier);" in lines
+    assert "    $width(negedge CK, 0.134, 0, notifier);" in lines
+    assert not any(line.strip().startswith("initial") for line in lines)
+
+
+@pytest.mark.parametrize("cell", ["tapline_sdff_1", "tapline_sdff_swapped_1"])
+def test_model_takes_the_greater_setup_in_both_orders(cell):
+    # Setup is 64 ps for a rising D and 71 ps for a falling one, the other way round in the swapped cell
+    lines = verilog_model(Library(LIB_TT), cell).splitlines()
+    assert "    $setuphold(posedge CK, D, 0.071, -0.010, notifier);" in lines
+
+
+def test_model_limits_lie_within_their_tables():
+    cell = Library(LIB_TT).cell("tapline_sdff_1")
+    text = verilog_model(Library(LIB_TT), "tapline_sdff_1")
+    setup, hold = (float(value) for value in
+                   text.split("$setuphold(posedge CK, D, ")[1].split(", notifier")[0].split(", "))
+    for kind, value in (("setup_rising", setup), ("hold_rising", hold)):
+        group = liberty.constraint(cell, "D", kind, "CK")
+        values = [number for edge in ("rise_constraint", "fall_constraint")
+                  for row in liberty.Table.from_group(group.child(edge)).values for number in row]
+        assert min(values) <= value <= max(values)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("timing_type : setup_rising;", "timing_type : setup_falling;", 1),
+     "pin D has 0 setup_rising groups for CK"),
+    (lambda text: text.replace('      next_state : "D";\n    }\n    pin (CK)', '    }\n    pin (CK)', 1),
+     "its ff group has no next_state"),
+    (lambda text: text.replace('    ff (IQ, IQN) {', '    ff (IQ) {', 1), "names 1 state variables"),
+    (lambda text: text.replace('      clocked_on : "CK";', '      clocked_on : "CK&D";', 1), "is not a single pin"),
+    (lambda text: text.replace('      function : "IQ";', '      function : "IQ&D";', 1),
+     "pin Q in views_tt.lib: a flip-flop output that depends on more than its state"),
+    (lambda text: text.replace('"0.02, 0.06, 0.4");\n          index_2 ("0.02, 0.06, 0.4")',
+                               '"0.02, 0.06, 0.4");\n          index_2 ("0.1, 0.2, 0.4")', 1),
+     "clock slew 0.06 ns is past the table range"),
+])
+def test_damaged_flip_flop_fails_model(tmp_path, change, message):
+    output = tmp_path / "verilog"
+    result = write_verilog(output, "tapline_sdff_1", lib=damaged(tmp_path, "views_tt.lib", change))
+    assert_failed(result, message, output)
+
+
+def test_flip_flop_model_starts_unknown_and_follows_d(tmp_path):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog is not installed"
+    result = write_verilog(tmp_path, "tapline_sdff_1")
+    assert result.returncode == 0, result.stderr
+    bench = tmp_path / "bench.v"
+    bench.write_text("""`timescale 1ns/1ps
+module bench;
+  reg CK = 0;
+  reg D = 1;
+  wire Q;
+  tapline_sdff_1 flop (.CK(CK), .D(D), .Q(Q));
+  initial begin
+    #1 $display("before %b", Q);
+    CK = 1;
+    #0.1 $display("early %b", Q);
+    #0.2 $display("after %b", Q);
+    CK = 0; D = 0;
+    #2 CK = 1;
+    #1 $display("second %b", Q);
+    $finish;
+  end
+endmodule
+""")
+    print("simulating the flip-flop model with iverilog")
+    compiled = subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(tmp_path / "bench.vvp"),
+                               str(tmp_path / "tapline_sdff_1.v"), str(bench)], capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", str(tmp_path / "bench.vvp")], capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stderr
+    # The path delay of 183 ps holds Q unknown at 100 ps after the edge
+    assert ran.stdout.split("\n")[:4] == ["before x", "early x", "after 1", "second 0"], ran.stdout
+
+
+def test_datasheet_of_flip_flop():
+    print("writing the datasheet of tapline_sdff_1")
+    text = sheet("tapline_sdff_1")
+    assert "Q is unknown at power-up and stays so until the first rising edge of CK stores D" in text
+    assert "clears on `!RESET_B`, which is held off with RESET_B at 1 in every kit figure" in text
+    assert table_row(text, "| Pin |", ["CK"]) == ["CK", "input", "–", "4.00", "4.00", "CLK", "2.77", "2.77"]
+    assert table_row(text, "| Pin |", ["Q"])[:3] == ["Q", "output", "IQ"]
+
+    # Check the clock to Q rows at grid points, and the kit at its 60 ps row (0.185 ns at 1 fF)
+    assert table_row(text, "| Corner | Load (fF) |", ["tt", "4"])[:6] == ["tt", "4", "183", "193", "204", "189"]
+    assert table_row(text, "| Corner | Load (fF) |", ["tt", "1"])[3] == "185"
+    assert table_row(text, "| Corner | Load (fF) |", ["tt", "150"])[2:5:2] == ["417", "345"]
+    assert "At that load CK to Q takes 417 ps rising and 345 ps falling at tt" in text
+
+    assert table_row(text, "| Constraint |", ["Setup", "D rising"]) == ["Setup", "D rising", "64", "96", "120", "180"]
+    assert table_row(text, "| Constraint |", ["Hold", "D falling"])[2:4] == ["-10", "-15"]
+    assert table_row(text, "| Constraint |", ["Pulse width", "CK low"])[2:] == ["134", "201", "191", "286"]
+
+    # The kit's leakage with RESET_B held high, Q as the stored bit
+    assert table_row(text, "| State |", ["CK = 0, D = 1, Q = 0"]) == ["CK = 0, D = 1, Q = 0", "785.4", "3927.0",
+                                                                      "593.7", "2790.4"]
+    assert table_row(text, "| Pin | Edges |", ["CK"])[2:] == ["27.0", "21.6", "31.3", "31.3"]
+    assert table_row(text, "| Pin | Edges |", ["Q"])[2] == "66.2"
+
+
+def test_datasheet_of_flip_flop_needs_a_held_kit_pin(tmp_path):
+    folder = tmp_path / "tapline_sdff_1"
+    folder.mkdir()
+    description = (CELL_DIR / "tapline_sdff_1" / "tapline_sdff_1.toml").read_text()
+    (folder / "tapline_sdff_1.toml").write_text(description.replace("kit_held = {RESET_B = 1}\n", ""))
+    with pytest.raises(ViewError, match="needs a value for RESET_B"):
+        sheet("tapline_sdff_1", cell_dir=tmp_path)
+    (folder / "tapline_sdff_1.toml").write_text(description.replace("RESET_B = 1", "CLK = 1"))
+    with pytest.raises(ViewError, match="kit_held must hold other inputs"):
+        sheet("tapline_sdff_1", cell_dir=tmp_path)
+
+
+def test_flip_flop_beside_a_gate_fails(tmp_path):
+    folder = tmp_path / "tapline_sdff_1"
+    folder.mkdir()
+    description = (CELL_DIR / "tapline_sdff_1" / "tapline_sdff_1.toml").read_text()
+    description = description.replace('"sg13g2_dfrbpq_1"', '"sg13g2_inv_1"')
+    (folder / "tapline_sdff_1.toml").write_text(description.replace('{CK = "CLK", D = "D", Q = "Q"}',
+                                                                    '{CK = "A", D = "A", Q = "Y"}'))
+    with pytest.raises(ViewError, match="must both be flip-flops or both not"):
+        sheet("tapline_sdff_1", cell_dir=tmp_path)
+
+
+def test_one_index_tables():
+    curve = liberty.Curve([0.02, 0.06, 0.4], [0.08, 0.1, 0.3])
+    assert curve.lookup(0.04) == pytest.approx(0.09)
+    with pytest.raises(liberty.LibertyError, match="slew 0.41 ns is past the table range"):
+        curve.lookup(0.41)
+    with pytest.raises(liberty.LibertyError, match="does not fit"):
+        liberty.Curve([0.02, 0.06], [0.1])
+    cell = Library(LIB_TT).cell("tapline_sdff_1")
+    group = liberty.constraint(cell, "CK", "min_pulse_width", "CK")
+    with pytest.raises(liberty.LibertyError, match="has an index_2"):
+        liberty.Curve.from_group(liberty.constraint(cell, "D", "setup_rising", "CK").child("rise_constraint"))
+    assert liberty.Curve.from_group(group.child("fall_constraint")).lookup(0.06) == pytest.approx(0.134)

@@ -10,8 +10,8 @@ module tapline_dly_1 (A, Y, T);
   assign T = A;
 
   specify
-    (A => Y) = (0.075, 0.078);
-    (A => T) = (0.076, 0.079);
+    (A => Y) = (0.076, 0.079);
+    (A => T) = (0.077, 0.080);
   endspecify
 endmodule
 `endcelldefine

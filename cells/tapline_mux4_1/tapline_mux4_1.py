@@ -7,8 +7,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from tapline import stick  # noqa: E402
-from tapline.rules import RuleError, load_rules  # noqa: E402
-from tapline.stick import Break, Diffusion, Gate, StickError  # noqa: E402
+from tapline.stick import Break, Diffusion, Gate  # noqa: E402
 
 NAME = "tapline_mux4_1"
 SCHEMATIC = ROOT / "cells" / NAME / f"{NAME}.cdl"
@@ -51,36 +50,14 @@ def columns():
 
 
 def pins(placed):
-    """Metal1 pin pads: each input on its first gate's channel contact, Y on the NAND4's first PMOS drain."""
-    found = {}
-    for k, column in enumerate(placed):
-        if isinstance(column, Gate) and column.net in INPUTS and column.net not in found:
-            found[column.net] = ("m", k, stick.CHANNEL)
-    for k, column in enumerate(placed):
-        if isinstance(column, Diffusion) and column.p == "Y":
-            found["Y"] = ("m", k, stick.CHANNEL)
-            break
-    return found
+    """Each input on its first gate's channel contact, Y on its first drain column."""
+    return stick.channel_pins(placed, INPUTS, "Y")
 
 
 def write(path):
-    stick.check_rules(load_rules())
     placed = columns()
-    stick.check_schematic(placed, SCHEMATIC, NAME, LABELS)
-    pads = pins(placed)
-    task = stick.problem(placed, pads, static=SELECTS)
-    routes = stick.route(task, iterations=ITERATIONS, seed=SEED, verbose=True)
-    stick.write(path, NAME, placed, routes, pads, LABELS)
+    stick.draw_cell(path, NAME, SCHEMATIC, placed, pins(placed), LABELS, SELECTS, ITERATIONS, SEED)
 
 
 if __name__ == "__main__":
-    target = globals().get("output") or f"build/gds/{NAME}.gds"
-    try:
-        write(target)
-    except (StickError, RuleError) as error:
-        print(f"{NAME}: {error}", file=sys.stderr)
-        routes = getattr(error, "routes", None)
-        if routes:
-            print(stick.text_map(columns(), routes), file=sys.stderr)
-        sys.exit(1)
-    print(f"{NAME}: wrote {target}")
+    stick.main(NAME, globals().get("output") or f"build/gds/{NAME}.gds", columns, write)

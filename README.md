@@ -9,6 +9,7 @@ Tapline is a cell library and a programmable delay macro for the IHP SG13G2 proc
 | `tapline_dly_1` | unit delay stage, `Y = A` (chain) and `T = A` (tap) | 9 sites | lclayout from `cells/tapline_dly_1/tapline_dly_1.cdl` and its committed placement file |
 | `tapline_tap_1` | tap and end cell, ties `VDD` to the NWell and `VSS` to the substrate | 7 sites | klayout.db with the kit's `ntap1` and `ptap1` PCells |
 | `tapline_mux4_1` | 4:1 multiplexer, `Y` is `D0` to `D3` selected by `S1 S0` | 41 sites | klayout.db, from the column list in `cells/tapline_mux4_1/tapline_mux4_1.py`, routed by the project's stick router |
+| `tapline_sdff_1` | select flip-flop, `Q` follows `D` at `CK` rising | 39 sites | klayout.db, from the column list in `cells/tapline_sdff_1/tapline_sdff_1.py`, routed by the project's stick router |
 
 Every leaf routes on GatPoly and Metal1 only, with its pins on Metal1, so Metal2 and above stay free for the slices. The leaves carry no ties of their own, so you must place a `tapline_tap_1` within 20 µm of every transistor (LU.a, LU.b), as the routed block and the slices do.
 
@@ -17,6 +18,8 @@ Each cell has a one-page datasheet in `doc/datasheets/` with its delays, energy 
 `tapline_dly_1` is three inverters. The first, in two fingers, drives one inverter for the chain output `Y` and one for the tap output `T`, so the tap wire never loads the chain.
 
 `tapline_mux4_1` is the NAND-based multiplexer of the CDM dissertation (Section 2.3, Figure 2.5): two select inverters, four NAND3 and one NAND4. Each data input drives the transistor next to the output of its NAND3, so every tap enters at the same stack position. The inputs do reach the NAND4 at different positions of its stack, with `D0` nearest to `Y`, so their delays differ: in the tt Liberty of commit a70e31e, at 60 ps and 4 fF, `D0` to `Y` takes 118 ps rising and 124 ps falling and `D2` to `Y` 131 ps and 144 ps. The `S1` inverter is drawn in two fingers, between the NAND3 of `D2` and of `D3`, so that its gates join theirs.
+
+`tapline_sdff_1` holds one bit of the tap code and passes it to the next flip-flop of the shift chain. It is a master-slave flip-flop with transmission gates. Two inverters make the local clocks `CKB` and `CKI` from `CK`, an inverter buffers `D` into the master, and each latch holds its node through an inverter and a feedback transmission gate, so no gate ever fights another. `Q` is driven by an inverter in two fingers outside the slave loop, because in the radar macro it drives the next flip-flop and a code track of about 230 µm of Metal2 with ten multiplexer select inputs. The cell has no reset, and its state at power-up is unknown until three (bringup) or five (radar) rising `SCK` edges have loaded a code.
 
 `tapline_tap_1` is seven sites wide because the `ntap1` PCell draws nBuLay 0.24 µm around its diffusion. Seven sites keep that nBuLay at least 0.75 µm (half of NBL.b) inside each side edge, so taps abut each other, and any cell, with any gap between them.
 
@@ -56,7 +59,9 @@ lclayout's router walks Python sets and dictionaries keyed by object addresses, 
 
 ## How the drawn leaves are made
 
-`tapline_mux4_1` is drawn with klayout.db, because lclayout could not make it. A bounded attempt gave each of lclayout's placers four placement candidates and 200 routing iterations: none had found a placement after 25 minutes, when each run was stopped. Placement files written for three two-row arrangements loaded at once, but the router had not converged after 200 iterations (400 for two of them), and no GDS was written. Its conflicts were spread over every column, which points at too little Metal1 and poly across the row on lclayout's grid rather than one crowded spot.
+`tapline_mux4_1` and `tapline_sdff_1` are drawn with klayout.db, because lclayout could not make them. A bounded attempt gave each of lclayout's placers four placement candidates and 200 routing iterations: none had found a placement after 25 minutes, when each run was stopped. Placement files written for three two-row arrangements loaded at once, but the router had not converged after 200 iterations (400 for two of them), and no GDS was written. Its conflicts were spread over every column, which points at too little Metal1 and poly across the row on lclayout's grid rather than one crowded spot.
+
+For `tapline_sdff_1` the bounded attempt allowed four placement candidates and 200 routing iterations for each placer. The hierarchical placer (`meta`) found one placement, whose routing had not converged after 200 iterations (5.5 minutes). The Euler placer (`flat`) found four, and none routed in 200 iterations (about 4 minutes each). Both runs then stopped on their own without a GDS.
 
 The drawing script lists the cell as columns on a 0.40 µm pitch, each a gate, a diffusion column or a break, and `tapline/stick.py` draws and routes them:
 
@@ -72,9 +77,18 @@ The drawer checks its grid against the kit's rule values before it draws, and th
 
 The NMOS starts 0.30 µm (pSD.j) above the pSD strip that kit cells draw under the `VSS` rail. That leaves no room for a contact below the lowest Metal1 level, so the `VSS` contacts sit one level up.
 
+The flip-flop needs two more things from the drawer, because the drawer puts one gate net on the PMOS and the NMOS of a column while a transmission gate takes opposite clocks on its two transistors:
+
+- Each latch's two transmission gates are drawn as a pair of columns. The `CKI` column holds the input gate's PMOS and the feedback gate's NMOS, and the `CKB` column holds the feedback gate's PMOS and the input gate's NMOS. The outer diffusion columns then carry the input and the feedback node crossed, and the latch node between them is split by a break, whose poly joins its PMOS and NMOS contacts under the wires that cross the pair.
+- Its signal contacts may sit on any Metal1 level inside their Activ (`choose_contacts`): the router picks the level, and the drawing puts the contact where the route reached it. With the fixed contact levels of the multiplexer, none of the arrangements tried settled: about twenty orders of the six groups of columns (clock, data, master gates, master inverters, slave gates, slave inverters), each with up to four seeds and 100 to 300 iterations, and 120 random orders at 120 iterations. With chosen levels and the split latch node, the order in the drawing script routes in 20 iterations.
+
+Poly pads of one net that the route leaves closer than Gat.b are joined into one shape. Every row leaf carries a `VDD` text on its NWell, because Magic's resistance extraction keeps an unnamed well apart from `VDD`. The well is still tied to `VDD` only by the tap.
+
 ## Characterisation
 
 The Liberty files `lib/tapline_tt_1p20V_25C.lib` and `lib/tapline_ss_1p08V_125C.lib` are written by the project's own characteriser, `scripts/characterise.py`, on the netlists that `signoff extract` writes into `build/extracted/`. The corners are read from the locked limits file.
+
+Every cell with transistors is extracted with wire resistance (`parasitics = "rc"` in `signoff/tapline.toml`), because capacitance alone ran 9 to 14% fast on a sky130 gate. `tapline_tap_1` has no transistor and keeps `"c"`. Magic's SG13G2 extraction gives poly no resistance, so the change is small on these leaves. On `tapline_dly_1` at tt, 60 ps and 4 fF, `A` to `Y` went from 75.15 ps rising and 78.16 ps falling to 75.69 ps and 78.68 ps, and at ss from 107.12 ps and 111.52 ps to 107.70 ps and 112.08 ps. Both were characterised by the characteriser of commit fbaf05b, on the two extractions of the same layout.
 
 | Corner | Models | VDD | Temperature |
 | --- | --- | --- | --- |
@@ -94,40 +108,116 @@ Side inputs that cannot change the output in a state are held low instead of bei
 
 A cell with two outputs (`tapline_dly_1`) is measured with the other output unloaded, and each output's energy table holds the whole cell's energy for an input edge. `signoff`'s arcs check compares energy the same way.
 
-Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the three leaves that is 32 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, and two timing runs and one leakage run of `tapline_dly_1`. They took 135 s of wall time on 8 cores in a CI run on a clean clone of commit a70e31e.
+Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the four leaves that is 50 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, two timing runs and one leakage run of `tapline_dly_1`, and nine runs of `tapline_sdff_1`, of which six are constraint searches. The searches start first, because they are the longest. The 50 runs took 521 s of wall time on 8 cores in a `make lib` run of the working tree of this change, and the flip-flop's searches ran 910 transients at tt and 916 at ss.
 
 `scripts/write_verilog.py` writes `verilog/CELL.v` from the tt Liberty, with `specify` delays taken at 60 ps and 4 fF. `scripts/write_datasheet.py` writes the one-page datasheets in `doc/datasheets/` from both Liberty files, each beside the nearest kit cell at the same corner.
+
+### Flip-flops
+
+`tapline_sdff_1` is characterised by `scripts/characterise.py` with the other cells, on the netlist that `signoff extract` writes. Its description file marks it as a flip-flop and gives it its own load index:
+
+| Key | Meaning |
+| --- | --- |
+| `flip_flop` | `clocked_on` and `next_state`, the clock and data pins of the Liberty `ff` group |
+| `loads_pf` | the cell's own loads, which replace the library's in every table of its output |
+| `kit_held` | kit pins that the datasheet holds for every kit figure, such as `RESET_B` at 1 |
+| `macro_load` | the output load in the macro (`load_pf`) and what makes it up (`text`), which the datasheet quotes |
+
+The loads run from 1 fF to 0.3 pF, because in the radar macro `Q` drives about 230 µm of Metal2 and ten multiplexer select inputs, about 0.15 pF. The characteriser takes a flip-flop with one clock, one data pin and one output that follows `IQ`, and refuses any other.
+
+The Liberty entry follows the forms of the kit's `sg13g2_dfrbpq_1`:
+
+| Group | Index | Holds |
+| --- | --- | --- |
+| `Q`, timing `rising_edge` from `CK` | `CK` slew by `Q` load | delay and transition |
+| `Q`, internal power from `CK` | `CK` slew by `Q` load | energy of a clock edge that moves `Q` |
+| `D`, timing `setup_rising` and `hold_rising` | `D` slew by `CK` slew | `rise_constraint` for a rising `D`, `fall_constraint` for a falling one |
+| `CK`, timing `min_pulse_width` | `CK` slew | `rise_constraint` for the high pulse, `fall_constraint` for the low one |
+| `CK` and `D`, internal power | slew | the pin's own energy, one group for each state (`D&Q` and `!D&!Q` for `CK`, `CK` and `!CK` for `D`), then a default group that repeats the first |
+| `leakage_power` | `CK`, `D` and the stored bit as `Q` | all eight states |
+
+Each figure is measured as follows:
+
+| Figure | How it is measured |
+| --- | --- |
+| `CK` to `Q` | one batch run holds all 35 points. A first clock pulse stores 0, then `Q` rises, holds for one clock, falls and holds for one clock, and `D` moves inside the low phases, 0.8 ns before the next clock edge |
+| `CK` energy | the clock edges of the same run that leave `Q` steady, at 4 fF |
+| `D` energy | one batch run. `D` rises and falls with `CK` low, and with `CK` high each `D` edge moves away from the bit that the clock edge before it stored |
+| capacitance | charge from the input source over a steady edge at 60 ps and 4 fF. For `D`, the greater of `CK` low and high is kept |
+| leakage | one transient visits the eight states, holds each for 3 ns and averages the current of every source over its last 1 ns, because a DC operating point cannot choose the stored bit |
+| setup, hold, pulse width | one ngspice session for each table, with a search at each of its points |
+
+Energy is taken from `VDD` over each edge's window, less the DC current of the state the edge ends in and less the load's C V² where the edge charges it, as for the gates. Every window must start at least 0.8 ns after the edge before it. With 0.2 ns, the master was still settling from the data edge at ss, and 6 fJ of it fell in the window of the clock edge that moves `Q`.
+
+### Constraint definition
+
+A setup, hold or pulse width passes where `Q` ends within 2% of the rail that it must reach, and where its `CK` to `Q` delay is at most 10% longer than with `D` settled long before. The delay runs from the 50% point of `CK` to the last 50% crossing of `Q`, so a glitch that recovers counts as a push-out. Each table value is the least passing value, to 1 ps. Setup and hold are counted between the 50% points of `D` and `CK`, so a negative hold lets `D` change before the clock edge. A pulse width runs between the 50% points of `CK`. A pulse that is narrower than its ramp turns back before the far rail, as a triangle. Each width is the greater of the widths that store a 0 and a 1.
+
+The setup and hold runs start from the other bit, which a first clock pulse stores, so that `Q` must move at the tested edge. A hold run settles `D` at the bit to store and moves it back after the edge.
+
+Each table runs in one `ngspice -p` process. Python sends the commands for one transient, ends them with an `echo` marker, and reads the output up to that marker. A process that ends before its marker, or prints a value that is missing or not a number, stops the characterisation with an error.
+
+The search at each point runs as follows:
+
+1. The top of the window leaves `D` settled long before or long after the clock edge, and its delay is the reference. The window is ±(0.3 ns plus both ramps) for setup and hold, and 1 ps to the ramp plus 1 ns for a pulse width.
+2. A guess from the points before it is bracketed first: the row above shifted by the change along this row, 5 ps either side, with the step doubled each time it misses.
+3. The bracket is closed by the secant through the two nearest measured points. Bisection is used instead where the secant leaves the bracket, where a fail has no delay, or where two secant steps shrank the bracket by less than half.
+
+A window whose top fails or whose bottom passes is an error, and so is a bracket still wider than 1 ps after 40 transients.
+
+`signoff`'s arcs check tests the cell at each setup, hold and pulse width table at one grid point. It expects the cell to work just above the table value (6 ps to 14 ps above it in the `signoff run` of this change) and to be disturbed 30% short of it. For a negative value, 30% short is 30% further from zero. In the `signoff run` of this change, every such item passed at tt and ss.
+
+A study over every grid point of the six tables at both corners (240 points, on the same extraction) ran one transient at the value 30% short and one where `signoff` tests that the cell works:
+
+| Point | Result |
+| --- | --- |
+| 30% short | `Q` ends wrong at 171 points, and at the other 69 `CK` to `Q` is pushed out by 10.8% to 135% |
+| where `signoff` tests that the cell works | pushed out by at most 9.3% |
+
+The margin is thinnest where a value is small. At −7.6 ps, 30% short moves `D` by 2.3 ps, and the push-out there is 11.5%. The 37 points with a push-out under 20% at 30% short have values between −64 ps and 105 ps. A value near zero leaves a 30% test little room with any share, so the 10% share stays.
+
+`scripts/write_verilog.py` writes a flip-flop whose state starts unknown, as the cell powers up, and goes unknown on a timing violation. Its `specify` block holds the `CK` to `Q` path at 60 ps and 4 fF, a `$setuphold` with the greater of the rising and falling `D` values at 60 ps, which may be negative, and a `$width` for each pulse level.
 
 A maintained characteriser was tried first. lctime is not served by the package registry here (it answered 403), so CharLib 1.0.0, the nearest one that is served, was tried on `tapline_dly_1` at tt. It crashed before writing a table, because the PySpice it installs with hands no `.meas` results back. With a local wrapper it wrote tables whose delays were 11 to 13% fast, because it takes the table slew as a 0 to 100% ramp, and its input capacitance (an AC sweep at 0 V) was 1.45 times lower than the charge over the swing. It also leaves the second output floating and writes no energy tables. The project therefore uses its own characteriser.
 
 ## Routed block
 
-The routed block shows that the leaves place and route as row cells in the kit's own flow. Its netlist, `flow/tapline_block.v`, chains eight `tapline_dly_1` stages and feeds their tap outputs `T` to the data inputs of two `tapline_mux4_1`, which share the selects. `tapline_tap_1` is placed as the tap and as the end cap of every row.
+The routed block shows that the leaves place and route as row cells in the kit's own flow, and that the select flip-flops time as a shift chain. Its netlist, `flow/tapline_block.v`, chains eight `tapline_dly_1` stages and feeds their tap outputs `T` to the data inputs of two `tapline_mux4_1`. Their selects come from a three-bit shift chain of `tapline_sdff_1`, clocked by `SCK` and fed from `SDI`. `tapline_tap_1` is placed as the tap and as the end cap of every row.
 
 | Port | Direction | Connects to |
 | --- | --- | --- |
 | `IN` | input | `A` of `stage0` |
+| `SCK` | input | `CK` of `bit0` to `bit2` |
+| `SDI` | input | `D` of `bit0` |
 | `LAST` | output | `Y` of `stage7` |
-| `S0`, `S1` | input | `S0`, `S1` of both multiplexers |
 | `OUT0` | output | `Y` of `mux0`, whose `D0` to `D3` are the taps of `stage0` to `stage3` |
 | `OUT1` | output | `Y` of `mux1`, whose `D0` to `D3` are the taps of `stage4` to `stage7` |
+| `S2` | output | `Q` of `bit2` |
 
-The netlist is generated. To write it for another length, give the stage count, a positive multiple of 4 (one multiplexer for every four stages):
+| Register | `D` from | Drives |
+| --- | --- | --- |
+| `bit0` | `SDI` | `S0` of both multiplexers, `D` of `bit1` |
+| `bit1` | `Q` of `bit0` | `S1` of both multiplexers, `D` of `bit2` |
+| `bit2` | `Q` of `bit1` | the output port `S2` |
+
+To load a tap code, send it most significant bit first on `SDI`, changing `SDI` on the falling edge of `SCK`. After exactly three rising edges, bit k of the code is in `bitk`. For code 6 (binary 110) you send 1, 1, 0. `bit2` would select between `OUT0` and `OUT1` in a 2:1 multiplexer, but `tapline_mux2_1` is not drawn yet, so the bit is brought out on `S2` and the block has two tap outputs.
+
+The netlist is generated. To write it for another length, give the stage count, a positive multiple of 4 (one multiplexer for every four stages). A block of n stages gets as many bits as it takes to number n taps, at least two, and every bit from 2 up goes to an output port `S2`, `S3` and so on:
 
     flow/write_netlist.py 8 --output flow/tapline_block.v
 
-`make block` (part of `make`) runs OpenROAD-flow-scripts from `FLOW_HOME` (default `/opt/orfs/flow`) on the kit's `ihp-sg13g2` platform with the configuration in `flow/`, and adds the library's LEF, tt Liberty and GDS from `build/`. Each run starts from an empty `build/block/`, and the final database and layout are `6_final.odb` and `6_final.gds` in `build/block/results/ihp-sg13g2/tapline_block/base/`. Synthesis is skipped, and port buffering and repair after global routing are off, so the block holds only the netlist's cells, the taps and the kit's `sg13g2_fill_1` and `sg13g2_fill_2`.
+`make block` (part of `make`) runs OpenROAD-flow-scripts from `FLOW_HOME` (default `/opt/orfs/flow`) on the kit's `ihp-sg13g2` platform with the configuration in `flow/`, and adds the library's LEF, tt Liberty and GDS from `build/`. Each run starts from an empty `build/block/`, and the final database, layout and extraction are `6_final.odb`, `6_final.gds` and `6_final.spef` in `build/block/results/ihp-sg13g2/tapline_block/base/`. Synthesis is skipped, and port buffering and repair after global routing are off. No clock tree is built: `flow/skip_clock_tree.tcl` runs before the clock tree step and sets `set_cts_config -skip_nets SCK`, and `SKIP_CTS_REPAIR_TIMING` keeps the flow from repairing hold with kit buffers afterwards. The block therefore holds only the netlist's cells, the taps and the kit's `sg13g2_fill_1` and `sg13g2_fill_2`.
 
 | Item | Value |
 | --- | --- |
-| Die | 40.32 µm by 34.02 µm |
-| Core | 34.56 µm by 26.46 µm, 7 rows of 72 sites |
+| Die | 51.84 µm by 34.02 µm |
+| Core | 46.08 µm by 26.46 µm, 7 rows of 96 sites |
 | Tap distance | 19.68 µm (41 sites) |
 | Power | Metal1 rails, and `VDD` and `VSS` straps on Metal4 every 5.04 µm with pins at the top and bottom edges |
 | Fill | `sg13g2_fill_1`, `sg13g2_fill_2` |
 | Seed | `OR_SEED = 1` |
 
-The tap distance keeps every transistor within 20 µm of a tie of its well (LU.a, LU.b). The tapcell command rounds its pitch down to whole tap widths, so the inner rows get a tap every 36.96 µm and the outer rows one every 16.80 µm. No point of a row is then more than 19.44 µm from the diffusion of a tap, even where a tap is left out next to an end cap.
+The tap distance keeps every transistor within 20 µm of a tie of its well (LU.a, LU.b). The tapcell command rounds its pitch down to whole tap widths, so the inner rows get a tap every 36.96 µm and the outer rows one every 16.80 µm. No point of a row is then more than 18.0 µm from the diffusion of a tap. The multiplexer (41 sites) and the flip-flop (39 sites) fit only between the taps of the odd rows and of rows 2 and 4, which gives exactly the five places that the block needs. If you add a wide cell, widen `CORE_AREA` and `DIE_AREA` or add rows.
 
 To check the block, run from the project's root:
 
@@ -135,17 +225,42 @@ To check the block, run from the project's root:
 
 The `routed` check reads the `[routed]` table of `signoff/tapline.toml`, confirms that the block holds every row cell as now drawn, and runs the kit's DRC and LVS on it.
 
-The figures below come from the CI run of commit 1d61c50 on a clean clone, on this machine's 8 cores (`NUM_CORES` follows `nproc`).
+### Shift chain timing
+
+`flow/constraint.sdc` holds the block's constraints:
+
+| Constraint | Value |
+| --- | --- |
+| `SCK` period | 20 ns |
+| `SDI` input delay | 0.5 ns to 4.0 ns after the falling edge of `SCK` |
+| `IN` to `LAST`, `OUT0`, `OUT1` | at most 2.0 ns |
+| From the chain to any output | false path |
+| Input transition, output load | 0.1 ns, 4 fF |
+
+The period of 20 ns (50 MHz) is a usual ceiling for a serial configuration port, and the chain itself would run far faster. The input delay models a sender that changes `SDI` on the falling edge of `SCK`, as an SPI master in mode 0 does. The paths from the chain to the outputs are not timed, because the code is loaded while the delay line is idle and only its settled value reaches the taps.
+
+`make block-timing` (part of `make test`) checks setup and hold of the chain on the routed block. `scripts/chain_slack.py` runs `flow/chain_timing.tcl` in `openroad`, which reads `6_final.odb`, annotates `6_final.spef` (the flow's OpenRCX extraction with the platform's `IHP_rcx_patterns.rules`) and finds the worst path into the `D` pin of every flip-flop at tt and ss. Each corner reads the project's Liberty and the kit's `sg13g2_stdcell` Liberty of the same corner, for the fill cells. The script prints the worst setup and hold slack at each corner and writes the openroad log to `build/block/chain_timing.log`.
+
+| Result | Effect |
+| --- | --- |
+| negative setup slack | the target fails |
+| negative hold slack | listed as a hold miss with its figure, and the target passes |
+| a missing corner or section, a line that cannot be parsed, a missing end line | the target fails |
+| a `D` pin without a check (for example, `tapline_sdff_1` missing from a Liberty file) | the target fails |
+| a driver without parasitics, or any kit cell other than `sg13g2_fill_1` and `sg13g2_fill_2` | the target fails |
+
+The one extraction serves both corners, because the platform's rules file holds one RC corner, so ss timing has no worst-case wiring.
+
+The figures below come from `make block block-timing` and `signoff run` on the working tree of this change, on this machine's 8 cores (`NUM_CORES` follows `nproc`).
 
 | Figure | Value |
 | --- | --- |
-| Instances | 143: 8 `tapline_dly_1`, 2 `tapline_mux4_1`, 18 `tapline_tap_1` (14 end caps and 4 taps), 109 `sg13g2_fill_2`, 6 `sg13g2_fill_1` |
-| Utilisation | 56% of the core with the taps, 31% without |
+| Instances | 163: 8 `tapline_dly_1`, 2 `tapline_mux4_1`, 3 `tapline_sdff_1`, 23 `tapline_tap_1`, 113 `sg13g2_fill_2`, 14 `sg13g2_fill_1` |
 | Routing | 0 violations after detailed routing |
-| `make block` | 121 s of wall time, of which pin access took 25 s, detailed routing 29 s and the clock tree step 5 s |
-| `routed` check of `signoff run` | 13 s, DRC clean and 140 devices matched |
-
-The multiplexer is 41 sites wide, so it fits only in the inner rows whose span between the end caps has no tap (rows 1, 3 and 5). If you widen the multiplexer or add cells, widen `CORE_AREA` and `DIE_AREA` with it.
+| `make block block-timing` | 148 s of wall time |
+| Setup slack, tt and ss | 5.913 ns and 5.855 ns, both from `SDI` into `bit0` |
+| Hold slack, tt and ss | 0.267 ns and 0.419 ns, both from `bit1` into `bit2` |
+| `routed` check of `signoff run` | 16 s, DRC clean and 218 devices matched |
 
 ## Layout
 

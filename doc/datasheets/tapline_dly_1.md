@@ -47,12 +47,12 @@ The kit columns are those of `sg13g2_buf_1` to X, from the pins that stand for t
 
 | From | Corner | Load (fF) | Rise (ps) | Kit | Fall (ps) | Kit | Rise transition (ps) | Kit | Fall transition (ps) | Kit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | tt | 1 | 64 | 67 | 67 | 70 | 17 | 17 | 16 | 16 |
-| A | tt | 4 | 75 | 76 | 78 | 78 | 30 | 28 | 26 | 24 |
-| A | tt | 25 | 144 | 138 | 134 | 130 | 125 | 110 | 95 | 85 |
-| A | ss | 1 | 89 | 96 | 93 | 99 | 26 | 25 | 26 | 24 |
-| A | ss | 4 | 107 | 110 | 112 | 111 | 46 | 43 | 43 | 38 |
-| A | ss | 25 | 214 | 206 | 205 | 195 | 194 | 170 | 158 | 139 |
+| A | tt | 1 | 64 | 67 | 67 | 70 | 17 | 17 | 17 | 16 |
+| A | tt | 4 | 76 | 76 | 79 | 78 | 30 | 28 | 27 | 24 |
+| A | tt | 25 | 145 | 138 | 136 | 130 | 126 | 110 | 96 | 85 |
+| A | ss | 1 | 89 | 96 | 94 | 99 | 26 | 25 | 26 | 24 |
+| A | ss | 4 | 108 | 110 | 112 | 111 | 47 | 43 | 43 | 38 |
+| A | ss | 25 | 216 | 206 | 206 | 195 | 195 | 170 | 159 | 139 |
 
 ### To T
 
@@ -61,11 +61,11 @@ The kit columns are those of `sg13g2_buf_1` to X, from the pins that stand for t
 | From | Corner | Load (fF) | Rise (ps) | Kit | Fall (ps) | Kit | Rise transition (ps) | Kit | Fall transition (ps) | Kit |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | A | tt | 1 | 65 | 67 | 68 | 70 | 17 | 17 | 17 | 16 |
-| A | tt | 4 | 76 | 76 | 79 | 78 | 30 | 28 | 26 | 24 |
-| A | tt | 25 | 145 | 138 | 135 | 130 | 126 | 110 | 95 | 85 |
-| A | ss | 1 | 91 | 96 | 95 | 99 | 27 | 25 | 26 | 24 |
+| A | tt | 4 | 77 | 76 | 80 | 78 | 30 | 28 | 27 | 24 |
+| A | tt | 25 | 146 | 138 | 136 | 130 | 127 | 110 | 97 | 85 |
+| A | ss | 1 | 91 | 96 | 96 | 99 | 27 | 25 | 27 | 24 |
 | A | ss | 4 | 109 | 110 | 113 | 111 | 47 | 43 | 43 | 38 |
-| A | ss | 25 | 216 | 206 | 206 | 195 | 195 | 170 | 159 | 139 |
+| A | ss | 25 | 217 | 206 | 208 | 195 | 196 | 170 | 160 | 139 |
 
 ## Leakage
 
@@ -81,7 +81,7 @@ The kit cell is set to the same state on the pins that stand for the tapline inp
 
 | Output | From | tt (fJ) | ss (fJ) | Kit tt (fJ) | Kit ss (fJ) |
 | --- | --- | --- | --- | --- | --- |
-| Y | A | 19.2 | 16.0 | 11.2 | 9.0 |
+| Y | A | 19.2 | 15.9 | 11.2 | 9.0 |
 | T | A | 19.3 | 16.0 | 11.2 | 9.0 |
 
 Each figure is the internal energy of one rising and one falling output edge, added, at an input slew of 60 ps and a load of 4 fF. It leaves out the energy that charges the load itself, so you must add C V² for every rising edge. Where one input drives several outputs, each output's figure holds the energy of the whole cell for that input's edges, so count only one of them.
