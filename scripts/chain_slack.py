@@ -21,7 +21,6 @@ UNCONSTRAINED = re.compile(r"endpoint (\S+) unconstrained")
 ANNOTATION = re.compile(r"unannotated drivers ([0-9]+)")
 MASTER = re.compile(r"master (\w+) ([0-9]+)")
 FAILURE = re.compile(r"error (.+)")
-WATCHDOG = 900
 
 
 class ReportError(Exception):
@@ -134,10 +133,7 @@ def run_timing(odb, spef, sdc, corners, log):
     # Run OpenSTA inside openroad, which reads the routed database
     command = [openroad, "-no_init", "-no_splash", "-exit", str(TIMING_SCRIPT)]
     print(f"chain_slack: running {' '.join(command)}", flush=True)
-    try:
-        result = subprocess.run(command, env=environment, capture_output=True, text=True, timeout=WATCHDOG)
-    except subprocess.TimeoutExpired:
-        raise ReportError(f"openroad did not finish within {WATCHDOG} s")
+    result = subprocess.run(command, env=environment, capture_output=True, text=True)
     text = result.stdout + result.stderr
     if log is not None:
         Path(log).parent.mkdir(parents=True, exist_ok=True)

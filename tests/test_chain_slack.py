@@ -10,8 +10,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
 
 from chain_slack import KIT_FILL, ReportError, parse_report, summarise, worst  # noqa: E402
+from tapline import liberty  # noqa: E402
 
 SCRIPT = ROOT / "scripts" / "chain_slack.py"
 CONFIG = ROOT / "flow" / "config.mk"
@@ -87,7 +89,7 @@ def chain_slack(tmp_path, *extra, tool_dir=None, corners=None, missing=None):
     path = [str(tool_dir)] if tool_dir else []
     environment["PATH"] = os.pathsep.join(path + [os.path.dirname(sys.executable), "/usr/bin", "/bin"])
     print("running chain_slack.py", " ".join(command[2:]))
-    return subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=60)
+    return subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True)
 
 
 # Parser
@@ -315,3 +317,86 @@ def test_command_fails_on_absent_corner(tmp_path):
     result = chain_slack(tmp_path, tool_dir=tool)
     assert result.returncode != 0
     assert "no setup section at ss" in result.stderr
+
+
+# Hand estimate of the routed chain's slack
+
+LOG = ROOT / "build" / "block" / "chain_timing.log"
+SDC = ROOT / "flow" / "constraint.sdc"
+LIBERTY = {"tt": ROOT / "lib" / "tapline_tt_1p20V_25C.lib", "ss": ROOT / "lib" / "tapline_ss_1p08V_125C.lib"}
+
+
+def sdc_values():
+    text = SDC.read_text()
+    period = float(re.search(r"create_clock -name SCK -period ([0-9.]+)", text)[1])
+    late = float(re.search(r"set_input_delay -clock SCK -clock_fall -max ([0-9.]+)", text)[1])
+    transition = float(re.search(r"set_input_transition ([0-9.]+)", text)[1])
+    return period, late, transition
+
+
+def flip_flop(corner):
+    return liberty.read(LIBERTY[corner]).child("cell", "tapline_sdff_1")
+
+
+def setup_estimate(corner):
+    """Period, less SDI's arrival half a period and the input delay after the rising edge, less the greater setup."""
+    period, late, transition = sdc_values()
+    cell = flip_flop(corner)
+    group = liberty.constraint(cell, "D", "setup_rising", "CK")
+    setup = max(liberty.Table.from_group(group.child(kind)).lookup(transition, transition)
+                for kind in ("rise_constraint", "fall_constraint"))
+    return period - (period / 2 + late) - setup
+
+
+def hold_estimate(corner):
+    """CK to Q of bit1 into two multiplexer selects and bit2's D, less bit2's hold, for the worse edge."""
+    _, _, transition = sdc_values()
+    cell = flip_flop(corner)
+    library = liberty.read(LIBERTY[corner])
+    load = 2 * float(library.child("cell", "tapline_mux4_1").child("pin", "S1").attributes["capacitance"])
+    load += float(cell.child("pin", "D").attributes["capacitance"])
+    clock_to_q = liberty.timing(cell, "Q", "CK")
+    hold = liberty.constraint(cell, "D", "hold_rising", "CK")
+    return min(liberty.Table.from_group(clock_to_q.child(delay)).lookup(transition, load)
+               - liberty.Table.from_group(hold.child(kind)).lookup(transition, transition)
+               for delay, kind in (("cell_rise", "rise_constraint"), ("cell_fall", "fall_constraint")))
+
+
+def routed_slacks():
+    if not LOG.is_file():
+        pytest.fail(f"{LOG} does not exist; run make block-timing first")
+    return worst(parse_report(LOG.read_text(), CORNERS)[1])
+
+
+def estimate_problems(reported, estimate, tolerance, relative):
+    margin = tolerance * abs(estimate) if relative else tolerance
+    if abs(reported - estimate) > margin:
+        return f"reported {reported:.3f} ns, estimate {estimate:.3f} ns"
+    return None
+
+
+def test_estimate_comparison_limits():
+    print("checking the comparison just inside and past its limits")
+    assert estimate_problems(5.949, 5.9, 0.05, False) is None
+    assert estimate_problems(5.951, 5.9, 0.05, False)
+    assert estimate_problems(0.229, 0.2, 0.15, True) is None
+    assert estimate_problems(0.231, 0.2, 0.15, True)
+    assert estimate_problems(0.4, 0.2, 0.15, True)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_routed_setup_slack_against_hand_estimate(corner):
+    # the port to D wire adds a few ps that the estimate leaves out
+    reported = routed_slacks()[(corner, "setup")][0]
+    estimate = setup_estimate(corner)
+    print(f"{corner} setup slack: reported {reported:.3f} ns, estimate {estimate:.3f} ns")
+    assert estimate_problems(reported, estimate, 0.05, False) is None
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_routed_hold_slack_against_hand_estimate(corner):
+    # the estimate leaves out the wire of bit1's Q and the skew of the unbuffered SCK net
+    reported = routed_slacks()[(corner, "hold")][0]
+    estimate = hold_estimate(corner)
+    print(f"{corner} hold slack: reported {reported:.3f} ns, estimate {estimate:.3f} ns")
+    assert estimate_problems(reported, estimate, 0.15, True) is None

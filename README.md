@@ -262,6 +262,8 @@ The figures below come from `make block block-timing` and `signoff run` on the w
 | Hold slack, tt and ss | 0.267 ns and 0.419 ns, both from `bit1` into `bit2` |
 | `routed` check of `signoff run` | 16 s, DRC clean and 218 devices matched |
 
+`tests/test_chain_slack.py` compares the reported slacks with a hand estimate from the Liberty and the constraints. The setup estimate is the period less the arrival of `SDI` (half a period plus the input delay) and less the greater setup of `D`, and it must lie within 50 ps. The hold estimate is the `CK` to `Q` delay of `bit1` into two `S1` pins and one `D` pin, less the hold of `bit2`, for the worse edge, and it must lie within 15%, because it leaves out the wire and the skew of `SCK`. In the run above the estimates were 5.913 ns and 5.855 ns for setup and 0.284 ns and 0.424 ns for hold, at tt and ss.
+
 ## Layout
 
 | Folder | Holds |
