@@ -384,19 +384,15 @@ def test_estimate_comparison_limits():
     assert estimate_problems(0.4, 0.2, 0.15, True)
 
 
+# The setup estimate leaves out the few ps of the port to D wire; the hold estimate leaves out the wire of
+# bit1's Q and the skew of the unbuffered SCK net, so it gets a share instead
+@pytest.mark.parametrize("check, estimate, tolerance, relative", [
+    ("setup", setup_estimate, 0.05, False),
+    ("hold", hold_estimate, 0.15, True),
+])
 @pytest.mark.parametrize("corner", CORNERS)
-def test_routed_setup_slack_against_hand_estimate(corner):
-    # the port to D wire adds a few ps that the estimate leaves out
-    reported = routed_slacks()[(corner, "setup")][0]
-    estimate = setup_estimate(corner)
-    print(f"{corner} setup slack: reported {reported:.3f} ns, estimate {estimate:.3f} ns")
-    assert estimate_problems(reported, estimate, 0.05, False) is None
-
-
-@pytest.mark.parametrize("corner", CORNERS)
-def test_routed_hold_slack_against_hand_estimate(corner):
-    # the estimate leaves out the wire of bit1's Q and the skew of the unbuffered SCK net
-    reported = routed_slacks()[(corner, "hold")][0]
-    estimate = hold_estimate(corner)
-    print(f"{corner} hold slack: reported {reported:.3f} ns, estimate {estimate:.3f} ns")
-    assert estimate_problems(reported, estimate, 0.15, True) is None
+def test_routed_slack_against_hand_estimate(corner, check, estimate, tolerance, relative):
+    reported = routed_slacks()[(corner, check)][0]
+    expected = estimate(corner)
+    print(f"{corner} {check} slack: reported {reported:.3f} ns, estimate {expected:.3f} ns")
+    assert estimate_problems(reported, expected, tolerance, relative) is None

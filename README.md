@@ -30,7 +30,7 @@ Two commands do everything on a fresh machine, from the project's root:
 | Command | Does |
 | --- | --- |
 | `make` | checks the tools, creates the Python environment, generates and draws every leaf into `build/gds/`, writes their LEF into `build/lef/`, extracts them and characterises them into `build/lib/`, `build/verilog/` and `build/doc/datasheets/`, and places and routes the block in `build/block/` |
-| `make test` | runs `make`, the unit tests, and `signoff run signoff/tapline.toml`, and prints the wall time of each stage |
+| `make test` | runs `make`, the shift chain timing of the routed block (printing its worst setup and hold slack at tt and ss), the unit tests, and `signoff run signoff/tapline.toml`, and prints the wall time of each stage |
 
 `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed files. CI rebuilds them and compares.
 
@@ -108,7 +108,7 @@ Side inputs that cannot change the output in a state are held low instead of bei
 
 A cell with two outputs (`tapline_dly_1`) is measured with the other output unloaded, and each output's energy table holds the whole cell's energy for an input edge. `signoff`'s arcs check compares energy the same way.
 
-Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the four leaves that is 50 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, two timing runs and one leakage run of `tapline_dly_1`, and nine runs of `tapline_sdff_1`, of which six are constraint searches. The searches start first, because they are the longest. The 50 runs took 521 s of wall time on 8 cores in a `make lib` run of the working tree of this change, and the flip-flop's searches ran 910 transients at tt and 916 at ss.
+Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the four leaves that is 50 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, two timing runs and one leakage run of `tapline_dly_1`, and nine runs of `tapline_sdff_1`, of which six are constraint searches. The searches start first, because they are the longest. The 50 runs took 664 s of wall time on 8 cores in the CI run of commit 7ecb4ab on a clean clone, and the flip-flop's searches ran 910 transients at tt and 916 at ss.
 
 `scripts/write_verilog.py` writes `verilog/CELL.v` from the tt Liberty, with `specify` delays taken at 60 ps and 4 fF. `scripts/write_datasheet.py` writes the one-page datasheets in `doc/datasheets/` from both Liberty files, each beside the nearest kit cell at the same corner.
 
