@@ -167,7 +167,7 @@ A window whose top fails or whose bottom passes is an error, and so is a bracket
 
 `signoff`'s arcs check tests the cell at each setup, hold and pulse width table at one grid point. It expects the cell to work just above the table value (6 ps to 14 ps above it in the `signoff run` of this change) and to be disturbed 30% short of it. For a negative value, 30% short is 30% further from zero. In the `signoff run` of this change, every such item passed at tt and ss.
 
-A study over every grid point of the six tables at both corners (240 points, on the same extraction) ran one transient at the value 30% short and one where `signoff` tests that the cell works:
+A study over every grid point of the six tables at both corners (240 points), run once with a script that is not part of the project on the extraction of this layout, ran one transient at the value 30% short and one where `signoff` tests that the cell works:
 
 | Point | Result |
 | --- | --- |
