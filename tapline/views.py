@@ -5,7 +5,7 @@ from itertools import product
 from pathlib import Path
 
 from tapline.characterise import (KIT, NOMINAL_LOAD_PF, NOMINAL_SLEW_NS, PUSH_OUT_SHARE, CharacteriseError,
-                                  read_toml)
+                                  greatest, read_toml)
 from tapline.library import lef_size as read_lef_size
 from tapline.liberty import (CONSTRAINT_AXES, DELAY_AXES, Curve, LibertyError, Table, constraint, read,
                              related_groups, timing)
@@ -213,11 +213,6 @@ def sequential_figures(cell, state, source, data_slew=NOMINAL_SLEW_NS, clock_sle
     return found
 
 
-def greater(first, second):
-    """The greater of two limits, for a check that takes one value for both data edges."""
-    return first if first >= second else second
-
-
 def write_all(files):
     """Write every file or none, through temporary names that are renamed once all are written."""
     staged = []
@@ -293,8 +288,9 @@ def flip_flop_model(library, cell, pins, outputs, state):
         fall = figure(groups[0], "cell_fall", NOMINAL_SLEW_NS, NOMINAL_LOAD_PF, where)
         paths.append(f"    (posedge {state.clock} => ({output} +: {data})) = ({rise:.3f}, {fall:.3f});")
     limits = sequential_figures(cell, state, source)
-    setup = greater(limits[("setup", "rise")], limits[("setup", "fall")])
-    hold = greater(limits[("hold", "rise")], limits[("hold", "fall")])
+    # Take one value for both data edges, as $setuphold does
+    setup = greatest([limits[("setup", "rise")], limits[("setup", "fall")]], f"{cell.name} setup")
+    hold = greatest([limits[("hold", "rise")], limits[("hold", "fall")]], f"{cell.name} hold")
 
     lines = [f"module {cell.name} ({', '.join(names)});"]
     lines += [f"  {pin.attributes['direction']} {pin.name};" for pin in pins]
@@ -808,7 +804,7 @@ class Sheet:
                          *(picoseconds(figures[key]) for figures in kits)])
         header = ["Constraint", "Edge", *(f"{label} (ps)" for label in self.labels),
                   *(f"Kit {label} (ps)" for label in self.labels)]
-        return [f"### Setup, hold and pulse width", "", *table(header, rows), "",
+        return ["### Setup, hold and pulse width", "", *table(header, rows), "",
                 f"Every figure is at a {data} slew and a {state.clock} slew of {picoseconds(NOMINAL_SLEW_NS)} ps. "
                 f"Setup and hold run between the 50 % points of {data} and {state.clock}, so a negative hold lets "
                 f"{data} change before the clock edge, and a pulse width runs between the 50 % points of "

@@ -334,32 +334,29 @@ def sdc_values():
     return period, late, transition
 
 
-def flip_flop(corner):
-    return liberty.read(LIBERTY[corner]).child("cell", "tapline_sdff_1")
+def constraint_value(cell, kind, edge, transition):
+    group = liberty.constraint(cell, "D", kind, "CK").child(f"{edge}_constraint")
+    return liberty.Table.from_group(group, liberty.CONSTRAINT_AXES).lookup(transition, transition)
 
 
 def setup_estimate(corner):
     """Period, less SDI's arrival half a period and the input delay after the rising edge, less the greater setup."""
     period, late, transition = sdc_values()
-    cell = flip_flop(corner)
-    group = liberty.constraint(cell, "D", "setup_rising", "CK")
-    setup = max(liberty.Table.from_group(group.child(kind)).lookup(transition, transition)
-                for kind in ("rise_constraint", "fall_constraint"))
+    cell = liberty.read(LIBERTY[corner]).child("cell", "tapline_sdff_1")
+    setup = max(constraint_value(cell, "setup_rising", edge, transition) for edge in ("rise", "fall"))
     return period - (period / 2 + late) - setup
 
 
 def hold_estimate(corner):
     """CK to Q of bit1 into two multiplexer selects and bit2's D, less bit2's hold, for the worse edge."""
     _, _, transition = sdc_values()
-    cell = flip_flop(corner)
     library = liberty.read(LIBERTY[corner])
+    cell = library.child("cell", "tapline_sdff_1")
     load = 2 * float(library.child("cell", "tapline_mux4_1").child("pin", "S1").attributes["capacitance"])
     load += float(cell.child("pin", "D").attributes["capacitance"])
     clock_to_q = liberty.timing(cell, "Q", "CK")
-    hold = liberty.constraint(cell, "D", "hold_rising", "CK")
-    return min(liberty.Table.from_group(clock_to_q.child(delay)).lookup(transition, load)
-               - liberty.Table.from_group(hold.child(kind)).lookup(transition, transition)
-               for delay, kind in (("cell_rise", "rise_constraint"), ("cell_fall", "fall_constraint")))
+    return min(liberty.Table.from_group(clock_to_q.child(f"cell_{edge}")).lookup(transition, load)
+               - constraint_value(cell, "hold_rising", edge, transition) for edge in ("rise", "fall"))
 
 
 def routed_slacks():
