@@ -12,18 +12,23 @@ KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
 # Cells and how they are made
 GENERATED := tapline_dly_1
-DRAWN := tapline_tap_1 tapline_mux4_1 tapline_sdff_1
+DRAWN := tapline_tap_1 tapline_mux4_1 tapline_sdff_1 tapline_rx_1
 CELLS := $(GENERATED) $(DRAWN)
+
+# Study variants, drawn by another cell's script and signed off in signoff/macro.toml only
+VARIANTS := tapline_rx_bare
 
 # LEF pins in schematic port order, with Magic's pin classes
 PINS_tapline_dly_1 := A:input T:output VDD VSS Y:output
 PINS_tapline_tap_1 := VDD VSS
 PINS_tapline_mux4_1 := D0:input D1:input D2:input D3:input S0:input S1:input VDD VSS Y:output
 PINS_tapline_sdff_1 := CK:input D:input Q:output VDD VSS
+PINS_tapline_rx_1 := A:input Y:output VDD VSS VSSD:ground
 CLASS_tapline_dly_1 := CORE
 CLASS_tapline_tap_1 := CORE WELLTAP
 CLASS_tapline_mux4_1 := CORE
 CLASS_tapline_sdff_1 := CORE
+CLASS_tapline_rx_1 := BLOCK
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -36,7 +41,7 @@ DATASHEETS := $(CELLS:%=build/doc/datasheets/%.md)
 SCHEMATICS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 DESCRIPTIONS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml)
 
-.PHONY: all setup cells lef extract lib verilog datasheets views test unit signoff clean
+.PHONY: all setup cells lef extract lib verilog datasheets views test unit signoff signoff-macro clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -47,7 +52,7 @@ setup: $(ENVIRONMENT)/.done
 $(ENVIRONMENT)/.done: requirements/lclayout.txt scripts/setup.sh
 	scripts/setup.sh
 
-cells: $(GDS)
+cells: $(GDS) $(VARIANTS:%=build/gds/%.gds)
 
 lef: $(LEF)
 
@@ -60,6 +65,11 @@ $(DRAWN:%=build/gds/%.gds): build/gds/%.gds: cells/$$*/$$*.py cells/$$*/$$*.cdl 
 	@mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd output=$@
 
+# The bare receiver is the receiver's drawing without its protection
+build/gds/tapline_rx_bare.gds: cells/tapline_rx_1/tapline_rx_1.py cells/tapline_rx_bare/tapline_rx_bare.cdl tapline/row.py tapline/rules.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r $< -rd variant=bare -rd output=$@
+
 build/lef/%.lef: build/gds/%.gds scripts/write_lef.tcl
 	@mkdir -p build/lef
 	$(MAGIC) scripts/write_lef.tcl $* -class "$(CLASS_$*)" -gds $< -lef $@ $(PINS_$*) </dev/null
@@ -70,22 +80,24 @@ extract: $(EXTRACTED)
 $(EXTRACTED) &: $(GDS) $(SCHEMATICS) signoff/tapline.toml
 	signoff extract signoff/tapline.toml
 
-# Liberty at tt and ss
-lib: $(LIBERTY)
+# Liberty at tt and ss, and the receiver's thresholds and clamp leakage at the corners of the macro
+RECEIVER_FIGURES := build/lib/tapline_rx_1.receiver.toml
 
-$(LIBERTY) &: $(EXTRACTED) $(LEF) $(DESCRIPTIONS) scripts/characterise.py tapline/characterise.py tapline/library.py tapline/logic.py signoff/tapline.limits.toml $(ENVIRONMENT)/.done
-	$(PYTHON) scripts/characterise.py $(CELLS) --corner tt --corner ss --output-dir build/lib
+lib: $(LIBERTY) $(RECEIVER_FIGURES)
+
+$(LIBERTY) $(RECEIVER_FIGURES) &: $(EXTRACTED) $(LEF) $(DESCRIPTIONS) scripts/characterise.py tapline/characterise.py tapline/library.py tapline/logic.py tapline/receiver_figures.py signoff/tapline.limits.toml signoff/macro.limits.toml $(ENVIRONMENT)/.done
+	$(PYTHON) scripts/characterise.py $(CELLS) --corner tt --corner ss --receiver-limits signoff/macro.limits.toml --output-dir build/lib
 
 # Verilog models and datasheets from the Liberty
 verilog: $(VERILOG)
 
-$(VERILOG) &: $(LIB_TT) scripts/write_verilog.py tapline/views.py tapline/liberty.py tapline/logic.py tapline/characterise.py
+$(VERILOG) &: $(LIB_TT) scripts/write_verilog.py tapline/views.py tapline/liberty.py tapline/logic.py tapline/characterise.py tapline/receiver_figures.py
 	$(PYTHON) scripts/write_verilog.py --lib $(LIB_TT) --output-dir build/verilog $(CELLS)
 
 datasheets: $(DATASHEETS)
 
-$(DATASHEETS) &: $(LIBERTY) $(LEF) $(DESCRIPTIONS) scripts/write_datasheet.py tapline/views.py tapline/liberty.py tapline/logic.py tapline/characterise.py
-	$(PYTHON) scripts/write_datasheet.py --lib-tt $(LIB_TT) --lib-ss $(LIB_SS) --lef-dir build/lef --output-dir build/doc/datasheets $(CELLS)
+$(DATASHEETS) &: $(LIBERTY) $(RECEIVER_FIGURES) $(LEF) $(DESCRIPTIONS) scripts/write_datasheet.py tapline/views.py tapline/liberty.py tapline/logic.py tapline/characterise.py tapline/receiver_figures.py
+	$(PYTHON) scripts/write_datasheet.py --lib-tt $(LIB_TT) --lib-ss $(LIB_SS) --lef-dir build/lef --receiver-dir build/lib --output-dir build/doc/datasheets $(CELLS)
 
 # Copy rebuilt views over the committed ones
 views: lef lib verilog datasheets
@@ -127,12 +139,17 @@ test:
 	@scripts/timed.sh timing $(MAKE) --no-print-directory block-timing
 	@scripts/timed.sh unit $(MAKE) --no-print-directory unit
 	@scripts/timed.sh signoff $(MAKE) --no-print-directory signoff
+	@scripts/timed.sh macro $(MAKE) --no-print-directory signoff-macro
 
 unit: setup
 	$(PYTHON) -m pytest -v tests
 
 signoff: all
 	signoff run signoff/tapline.toml
+
+# Receiver benches and the analog blocks
+signoff-macro: cells lef
+	signoff run signoff/macro.toml
 
 clean:
 	rm -rf build/gds build/lef build/lclayout build/signoff build/extracted build/characterise build/lib build/verilog build/doc build/block

@@ -7,9 +7,8 @@ change must be shown to hold in the built design by a run or a test. The tables
 below give, for each finding, the case that fails without the change, its
 severity, the fix and the run that covers it.
 
-Only ``tapline_dly_1`` and ``tapline_tap_1`` are built so far. A run that does not
-exist yet is named by its key on the pending list, and it stays there until the
-part that it guards is built.
+A run that does not exist yet is named by its key on the pending list, and it
+stays there until the part that it guards is built.
 
 First review
 ------------
@@ -144,7 +143,7 @@ its deck, and the deck name carries the corner.
      - Held
      - Run and figure
      - Rule for the unbuilt part
-     - Pending key
+     - Covered by
    * - The clamp's own gate oxide takes the full ground stress, and no row
        measures it.
      - yes
@@ -153,8 +152,12 @@ its deck, and the deck name carries the corner.
        0.85 V.
      - Every thin-oxide gate of ``tapline_rx_1`` within 1.65 V, clamp gate
        bounded to ``VSSQ``.
-     - ``plan:spec:crossing_oxide``, ``plan:bench:crossing``,
-       ``plan:cell:tapline_rx_1``
+     - ``tapline_rx_1`` is drawn with the divider and the MOS bound of the
+       receiver revision, and signoff ``lvs`` matches its 18 devices. The
+       rerun of the crossing study gives a clamp gate-source peak of 1.43 V
+       at +2000 V (``crossing_ss_plan``). The row on the drawn receiver
+       waits for the crossing bench: ``plan:spec:crossing_oxide``,
+       ``plan:bench:crossing``.
    * - A ground step during an ``SCK`` edge shifts the code twice.
      - yes
      - In ``sck_double_shift_ff`` a rising edge shifts twice for steps
@@ -162,8 +165,12 @@ its deck, and the deck name carries the corner.
        starting from 2.31 to 2.34 ns.
      - Hysteresis of at least 0.25 V in the first stage, one shift per rising
        edge under 0.2 V ground steps.
-     - ``plan:spec:rx_hysteresis``, ``plan:spec:sck_single_shift``,
-       ``plan:bench:rx_ground_step``, ``plan:doc:macro_datasheet``
+     - ``signoff run signoff/macro.toml``, rows ``rx_hysteresis``,
+       ``rx_threshold_low``, ``rx_threshold_high``, ``sck_single_shift`` and
+       ``sck_no_false_shift`` on the extracted receiver at tt, ss and ff,
+       each at −40 °C and 125 °C, and the fault
+       ``rx_trigger_feedback_narrow``. The macro datasheet waits:
+       ``plan:doc:macro_datasheet``.
    * - The serial bit order of the tap code is not defined.
      - yes
      - No run is needed. The Tapline architecture, Signal flow and Slices and
@@ -352,7 +359,8 @@ the input swing at ss with 0.2 V of ground offset of either sign, which puts the
 lower threshold at 0.3 V or above and the upper at 0.78 V or below. The receiver
 bench requires exactly one shift per rising ``SCK`` edge and none per falling
 edge, with the step started every 10 ps across edges of 2.4 ns and 24 ns at
-every corner. The macro datasheet must give 24 ns as the slowest ``SCK``
+every corner. Finding V3 of the receiver revision review replaced the
+10 ps sweep with a coarse grid and a bisection. The macro datasheet must give 24 ns as the slowest ``SCK``
 edge.
 
 Bit order of the tap code
@@ -456,3 +464,81 @@ in the same column, slices sharing ``VSS``, the 5-site side margin and the
 one-row top margin against kit cells and digital taps (NBL.c, NBL.d, NBL.e,
 NW.b1), the routed block's end caps, and latch-up distances in a slice with a
 20 µm receiver.
+
+Receiver revision review
+------------------------
+
+The first revision of the receiver (the clamp gate bounded by antenna diodes, a
+larger series resistor and clamp, two 4 kV diodes each way in the link) went
+through one more design review against the requirements and the plan, with the
+reviewer's own schematic decks (Design review of the tapline plan, Review of the receiver
+and link revision). Each finding changed the plan, and the receiver of
+``tapline_rx_1`` is drawn to the fixed plan. The study ``studies/crossing`` of
+the shared plan sized the fix, and its figures below come from a rerun of its
+``run.sh`` for this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The kit fits ``dantenna`` and ``dpantenna`` in reverse bias only. With
+       the same junctions at 0 Ω or 300 Ω of series resistance the clamped
+       gate reached 1.73 V and 1.70 V at ss, +2000 V, against 1.55 V on the
+       kit's models.
+     - high
+     - The clamp gate sits on an ``rhigh`` divider from ``VSSD`` and is
+       bounded by two diode-connected ``sg13_lv_nmos`` in series each way.
+     - ``tapline_rx_1`` as drawn holds the divider and the bound and no
+       antenna diode (signoff ``lvs``, 18 devices). The rerun of
+       ``crossing_ss_plan`` gives a clamped gate of 0.77 V and a clamp
+       gate-source of 1.43 V at +2000 V. The row on the drawn receiver waits
+       for the crossing bench: ``plan:spec:crossing_oxide``.
+   * - V2
+     - The clamp gate followed ``VSSD`` down to −0.84 V at ff, −250 V, so the
+       with-clamp over without-clamp ratio stayed at 0.81 for any series
+       resistor.
+     - high
+     - A reverse clamp, an NMOS from the gate node to ``VSSQ`` with its gate
+       tied to ``VSSQ`` through ``rhigh``.
+     - ``MREVERSE`` and ``XRREVERSE`` in the drawing (signoff ``lvs``). The
+       rerun of ``crossing_ff_plan`` gives a worst ratio of 0.39, at −250 V
+       (0.504 V against 1.296 V). The row on the drawn receiver waits for the
+       crossing bench: ``plan:spec:crossing_ratio``.
+   * - V3
+     - Stepping the ground every 10 ps across both edges would have taken
+       15,840 transients, 23 to 63 minutes on 8 cores, and the reverse-biased
+       antenna diode stalled ngspice.
+     - high
+     - The step start is swept on a coarse grid and bisected to 10 ps around
+       the first stage's switching moment, and the receiver has no antenna
+       diode.
+     - Bench ``rx_ground_step`` of ``signoff/macro.toml``: 9 grid points and
+       5 or 9 bisection steps for each edge, 64 transients at each corner and
+       temperature, 384 in all. ``tests/test_rx_benches.py`` checks that the
+       search closes on the switching moment and finds a double shift in a
+       12 ps window.
+   * - V4
+     - A 10 µm square diode did not fit two rows, and a 40 µm receiver tied
+       only at the slice ends left its middle 21.9 µm from a ptap (LU.b).
+     - medium
+     - The receiver is a block of whole rows with its own ties, no wider than
+       a slice's free space, and the link uses one 4 kV diode each way.
+     - ``tapline_rx_1`` is 31 sites by 3 rows (14.88 µm by 11.34 µm) with its
+       own ``ptap1`` and ``ntap1``, and signoff ``drc`` runs LU.a and LU.b on
+       it alone. The link waits: ``plan:cell:tapline_apd_1``.
+   * - V5
+     - The normal-operation bound was checked only at ff and −40 °C, while the
+       clamp's threshold is lowest at ff and 125 °C, where 0.2 V of offset drew
+       20 µA.
+     - medium
+     - The divider halves the offset on the clamp gate, both receiver benches
+       run at −40 °C and 125 °C at every corner, and the input current is
+       bound at 10 µA.
+     - Row ``rx_input_current`` of ``signoff/macro.toml`` at tt, ss and ff,
+       each at −40 °C and 125 °C.

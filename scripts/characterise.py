@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from tapline.characterise import CharacteriseError, collect, plan, read_cell, read_corners, run_jobs  # noqa: E402
 from tapline.library import lef_area, library_name, write_library  # noqa: E402
+from tapline.receiver_figures import (receiver_corners, receiver_deck, receiver_figures,  # noqa: E402
+                                      write_figures)
 
 
 def main():
@@ -16,6 +18,8 @@ def main():
     parser.add_argument("cells", nargs="+", help="cell names")
     parser.add_argument("--corner", action="append", required=True, help="corner name in the limits file; repeat")
     parser.add_argument("--limits", default="signoff/tapline.limits.toml")
+    parser.add_argument("--receiver-limits", default="signoff/macro.limits.toml",
+                        help="limits file whose corners the receiver figures are measured at")
     parser.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
     parser.add_argument("--lef", default="build/lef", help="folder of the cells' LEF abstracts")
     parser.add_argument("--work", default="build/characterise", help="folder for the ngspice runs")
@@ -49,6 +53,18 @@ def main():
         jobs = [job for _, _, cell_jobs in plans for job in cell_jobs]
         print(f"characterise: {len(jobs)} ngspice runs for {len(cells)} cells at {', '.join(arguments.corner)}",
               flush=True)
+
+        # Add the receivers' threshold and clamp runs to the same pool
+        receivers = [(cell, netlist) for cell, netlist in cells.values() if cell.receiver]
+        extra = {}
+        if receivers:
+            extra = receiver_corners(arguments.receiver_limits, corners)
+            for cell, netlist in receivers:
+                for corner in extra.values():
+                    jobs.append(((cell.name, corner.name), Path(arguments.work) / corner.name / cell.name / "receiver",
+                                 receiver_deck(cell, corner, netlist)))
+            print(f"characterise: {len(receivers) * len(extra)} receiver runs for "
+                  f"{', '.join(cell.name for cell, _ in receivers)} at {', '.join(extra)}", flush=True)
         start = time.monotonic()
         outputs = run_jobs(jobs, arguments.workers)
         print(f"characterise: runs took {time.monotonic() - start:.0f} s", flush=True)
@@ -68,6 +84,25 @@ def main():
                           f"its constraint searches", flush=True)
             path = Path(arguments.output_dir) / f"{library_name(corner)}.lib"
             write_library(path, corner, results, areas, "scripts/characterise.py")
+            print(f"characterise: wrote {path}")
+
+        # Write each receiver's thresholds and clamp leakage by corner
+        for cell, _ in receivers:
+            figures = {}
+            for corner in extra.values():
+                key, folder, _ = jobs[position]
+                if key != (cell.name, corner.name):
+                    raise CharacteriseError(f"receiver run {key} is out of order, expected {cell.name} at "
+                                            f"{corner.name}")
+                figures[corner.name] = receiver_figures(cell, corner, folder, outputs[position])
+                position += 1
+                values = figures[corner.name]
+                print(f"characterise: {cell.name} at {corner.name}: thresholds {values['lower_threshold']:.4f} V and "
+                      f"{values['upper_threshold']:.4f} V, hysteresis {values['hysteresis']:.4f} V, current into "
+                      f"{cell.inputs[0]} {values['current_high'] * 1e12:.2f} pA high and "
+                      f"{values['current_low'] * 1e12:.2f} pA low", flush=True)
+            path = write_figures(Path(arguments.output_dir) / f"{cell.name}.receiver.toml", cell.name,
+                                 arguments.receiver_limits, figures)
             print(f"characterise: wrote {path}")
     except CharacteriseError as error:
         sys.exit(f"characterise: error: {error}")

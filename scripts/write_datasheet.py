@@ -20,6 +20,8 @@ def main():
     parser.add_argument("--kit-lib-ss", help="kit Liberty file at ss (default: the kit's file for the same corner)")
     parser.add_argument("--lef-dir", default="lef", help="folder of the cells' LEF abstracts")
     parser.add_argument("--cell-dir", default="cells", help="folder of the cells' description files")
+    parser.add_argument("--receiver-dir", default="build/lib",
+                        help="folder of the receiver figures that scripts/characterise.py writes")
     parser.add_argument("--output-dir", required=True)
     arguments = parser.parse_args()
 
@@ -43,7 +45,9 @@ def main():
         for name in arguments.cells:
             description = Path(arguments.cell_dir) / name / f"{name}.toml"
             lef = Path(arguments.lef_dir) / f"{name}.lef"
-            pages[Path(arguments.output_dir) / f"{name}.md"] = Sheet(name, corners, kits, description, lef).text()
+            receiver = Path(arguments.receiver_dir) / f"{name}.receiver.toml"
+            pages[Path(arguments.output_dir) / f"{name}.md"] = Sheet(name, corners, kits, description, lef,
+                                                                     receiver).text()
         for path in write_all(pages):
             print(f"write_datasheet: wrote {path}")
     except (ViewError, LibertyError, FunctionError) as error:

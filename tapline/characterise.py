@@ -35,7 +35,7 @@ SETTLE_SHARE = 0.02
 
 SUPPLIES = ("VDD", "VSS")
 DESCRIPTION_KEYS = {"description", "inputs", "outputs", "physical", "kit_cell", "kit_pins", "kit_held",
-                    "flip_flop", "loads_pf", "macro_load"}
+                    "no_kit_cell", "flip_flop", "loads_pf", "macro_load", "bias", "receiver"}
 KIT = "ihp-sg13g2"
 
 # State variables of a flip-flop's ff group
@@ -68,6 +68,9 @@ class Cell:
     loads: tuple = LOADS_PF
     # Clock and data pins of a flip-flop ({"clocked_on": "CK", "next_state": "D"}), empty for a gate
     flip_flop: dict = field(default_factory=dict)
+    # Ports held at a fixed voltage in every deck, such as {"VSSD": 0.0}
+    bias: dict = field(default_factory=dict)
+    receiver: bool = False
 
 
 @dataclass
@@ -148,9 +151,11 @@ def read_cell(description, netlist):
     for pin in list(inputs) + list(outputs) + list(SUPPLIES):
         if pin not in ports:
             raise CharacteriseError(f"pin {pin} of {description} is not a port of {name} in {netlist}")
+    bias = read_bias(data.get("bias"), ports, inputs, outputs, description, netlist)
     for pin in ports:
-        if pin not in inputs and pin not in outputs and pin not in SUPPLIES:
-            raise CharacteriseError(f"port {pin} of {name} is neither an input, an output nor a supply in {description}")
+        if pin not in inputs and pin not in outputs and pin not in SUPPLIES and pin not in bias:
+            raise CharacteriseError(f"port {pin} of {name} is neither an input, an output, a supply nor a bias "
+                                    f"in {description}")
     flip_flop = read_flip_flop(data.get("flip_flop"), inputs, description)
     if flip_flop and [function.text.strip() for function in outputs.values()] != [STATE]:
         raise CharacteriseError(f"{description}: the characteriser measures a flip-flop with one output whose "
@@ -160,7 +165,35 @@ def read_cell(description, netlist):
             if not flip_flop and used not in inputs:
                 raise CharacteriseError(f"function of {pin} in {description} uses {used}, which is not an input")
     loads = read_loads(data.get("loads_pf"), description)
-    return Cell(name, ports, inputs, outputs, data.get("description", ""), physical, loads, flip_flop)
+    if flip_flop and any(bias.values()):
+        raise CharacteriseError(f"{description}: the flip-flop's leakage run counts no bias power, so hold its bias "
+                                f"ports at 0 V")
+    receiver = data.get("receiver", False)
+    if not isinstance(receiver, bool):
+        raise CharacteriseError(f"receiver in {description} must be true or false, not {receiver!r}")
+    if receiver and (flip_flop or len(inputs) != 1 or len(outputs) != 1):
+        raise CharacteriseError(f"{description}: a receiver is a gate with one input and one output")
+    return Cell(name, ports, inputs, outputs, data.get("description", ""), physical, loads, flip_flop, bias, receiver)
+
+
+def read_bias(entry, ports, inputs, outputs, description, netlist):
+    """Ports held at a fixed voltage, in V, that are neither signals nor supplies."""
+    if entry is None:
+        return {}
+    if not isinstance(entry, dict):
+        raise CharacteriseError(f"bias in {description} must be a table of ports and volts, such as {{VSSD = 0.0}}")
+    bias = {}
+    for port, value in entry.items():
+        if port not in ports:
+            raise CharacteriseError(f"bias {port} in {description} is not a port of the netlist {netlist}")
+        if port in inputs or port in outputs or port in SUPPLIES:
+            kind = "an input" if port in inputs else "an output" if port in outputs else "a supply"
+            raise CharacteriseError(f"bias {port} in {description} names {kind}, which the decks drive already")
+        # Refuse booleans, which TOML keeps apart from numbers but Python counts as integers
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise CharacteriseError(f"bias {port} in {description} is {value!r}, not a number of volts")
+        bias[port] = float(value)
+    return bias
 
 
 def read_flip_flop(entry, inputs, description):
@@ -209,7 +242,9 @@ def header(corner, netlist, title):
 
 
 def instance(cell):
-    return f"Xcell {' '.join(cell.ports)} {cell.name}"
+    """The cell, after a DC source on each of its bias ports."""
+    lines = [f"Vbias_{port} {port} 0 {volts:g}" for port, volts in sorted(cell.bias.items())]
+    return "\n".join(lines + [f"Xcell {' '.join(cell.ports)} {cell.name}"])
 
 
 def ramp_ns(slew):
@@ -287,6 +322,8 @@ def leakage_deck(cell, corner, netlist, states):
         lines += ["reset", "op", "let supply = i(Vvdd)", f'echo "result {index} 0 supply $&supply"']
         for name in cell.inputs:
             lines += [f"let input_{name} = i(Vin_{name})", f'echo "result {index} 0 input_{name} $&input_{name}"']
+        for name in sorted(cell.bias):
+            lines += [f"let bias_{name} = i(Vbias_{name})", f'echo "result {index} 0 bias_{name} $&bias_{name}"']
     lines += [f'echo "{END_OF_RESULTS}"', ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -511,13 +548,16 @@ def collect(cell, corner, jobs, outputs):
     for (key, folder, _), output in zip(jobs, outputs):
         if key[0] != "leakage":
             continue
-        names = ("supply",) + tuple(f"input_{name}" for name in cell.inputs)
+        names = (("supply",) + tuple(f"input_{name}" for name in cell.inputs)
+                 + tuple(f"bias_{name}" for name in sorted(cell.bias)))
         values = parse_results(output, names, len(states), 1, str(folder / "ngspice.out"))
         for index, state in enumerate(states):
-            # Sum the power of every source: VDD and the inputs held high
+            # Sum the power of every source: VDD, the inputs held high and the bias ports
             power = -values[(index, 0, "supply")] * corner.vdd
             for name in cell.inputs:
                 power -= values[(index, 0, f"input_{name}")] * (corner.vdd if state[name] else 0.0)
+            for name, volts in cell.bias.items():
+                power -= values[(index, 0, f"bias_{name}")] * volts
             leakage.append((state, power * 1e12))
             supply_current[state_key(state)] = values[(index, 0, "supply")]
     if len(leakage) != len(states):

@@ -434,6 +434,103 @@ def test_description_refuses_bad_input(tmp_path, text, message):
         describe(tmp_path, text)
 
 
+# Bias ports
+
+RECEIVER = ".subckt tapline_rx_1 A Y VDD VSS VSSD\n.ends\n"
+BIASED = 'inputs = ["A"]\nbias = {VSSD = 0.0}\n[outputs]\nY = "A"\n'
+
+
+def describe_receiver(tmp_path, text, netlist=RECEIVER):
+    (tmp_path / "tapline_rx_1.toml").write_text(text)
+    (tmp_path / "tapline_rx_1.spice").write_text(netlist)
+    return read_cell(tmp_path / "tapline_rx_1.toml", tmp_path / "tapline_rx_1.spice")
+
+
+def test_bias_is_read(tmp_path):
+    cell = describe_receiver(tmp_path, BIASED)
+    assert cell.bias == {"VSSD": 0.0}
+    assert describe_receiver(tmp_path, BIASED.replace("0.0", "-1")).bias == {"VSSD": -1.0}
+
+
+@pytest.mark.parametrize("bias, message", [
+    ("{VSSD = 0.0, VSSX = 0.0}", "bias VSSX in .* is not a port of the netlist"),
+    ("{VSSD = 0.0, A = 0.0}", "bias A in .* names an input"),
+    ("{VSSD = 0.0, Y = 0.0}", "bias Y in .* names an output"),
+    ("{VSSD = 0.0, VSS = 0.0}", "bias VSS in .* names a supply"),
+    ('{VSSD = "0"}', "bias VSSD in .* is '0', not a number of volts"),
+    ("{VSSD = true}", "bias VSSD in .* is True, not a number of volts"),
+    ("{VSSD = [0.0]}", "not a number of volts"),
+    ("0.0", "must be a table of ports and volts"),
+])
+def test_bias_refuses_bad_input(tmp_path, bias, message):
+    with pytest.raises(CharacteriseError, match=message):
+        describe_receiver(tmp_path, BIASED.replace("{VSSD = 0.0}", bias))
+
+
+def test_port_without_bias_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="port VSSD of tapline_rx_1 is neither an input, an output, a supply "
+                                                "nor a bias"):
+        describe_receiver(tmp_path, BIASED.replace("bias = {VSSD = 0.0}\n", ""))
+
+
+@pytest.mark.parametrize("text, message", [
+    (BIASED + "", None),
+    (BIASED.replace("bias", "receiver = 1\nbias"), "receiver in .* must be true or false, not 1"),
+    (BIASED.replace('inputs = ["A"]', 'inputs = ["A", "B"]').replace("bias", "receiver = true\nbias"),
+     "a receiver is a gate with one input and one output"),
+])
+def test_receiver_key(tmp_path, text, message):
+    netlist = RECEIVER.replace(" VSSD", " VSSD B") if '"B"' in text else RECEIVER
+    if message:
+        with pytest.raises(CharacteriseError, match=message):
+            describe_receiver(tmp_path, text, netlist)
+    else:
+        assert not describe_receiver(tmp_path, text, netlist).receiver
+
+
+def test_every_deck_holds_the_bias(tmp_path):
+    cell = describe_receiver(tmp_path, BIASED)
+    netlist = tmp_path / "tapline_rx_1.spice"
+    decks = {"timing": characterise.timing_deck(cell, TT, netlist, "Y", "A", {}, True),
+             "leakage": characterise.leakage_deck(cell, TT, netlist, characterise.leakage_states(cell))}
+    for name, deck in decks.items():
+        print(f"checking the {name} deck")
+        assert deck.index("Vbias_VSSD VSSD 0 0") < deck.index("Xcell A Y VDD VSS VSSD tapline_rx_1")
+    assert 'echo "result 1 0 bias_VSSD $&bias_VSSD"' in decks["leakage"]
+
+
+def test_leakage_counts_the_power_of_a_bias(tmp_path):
+    # Sources deliver 1 nA from VDD, 2 nA into A where it is high and 4 nA from VSSD held at 0.5 V
+    cell = describe_receiver(tmp_path, BIASED.replace("0.0", "0.5"))
+    lines = [f"result {index} 0 {name} {value}" for index in range(2)
+             for name, value in (("supply", -1e-9), ("input_A", -2e-9), ("bias_VSSD", -4e-9))]
+    result = characterise.collect(cell, TT, [(("leakage",), tmp_path / "leakage", "")],
+                                  ["\n".join(lines + ["end of results"])])
+    assert [power for _, power in result.leakage] == pytest.approx([3200.0, 5600.0])
+    with pytest.raises(CharacteriseError, match="1 results missing, first bias_VSSD at point 1 0"):
+        characterise.collect(cell, TT, [(("leakage",), tmp_path / "leakage", "")],
+                             ["\n".join(lines[:-1] + ["end of results"])])
+
+
+def test_library_maps_each_bias_to_a_ground_pin(tmp_path):
+    from tapline.library import write_library
+    netlist = ".subckt tapline_tap_1 VDD VSS VSSD\n.ends\n"
+    (tmp_path / "tapline_tap_1.toml").write_text("physical = true\nbias = {VSSD = 0.0}\n")
+    (tmp_path / "tapline_tap_1.spice").write_text(netlist)
+    cell = read_cell(tmp_path / "tapline_tap_1.toml", tmp_path / "tapline_tap_1.spice")
+    path = write_library(tmp_path / "lib" / "tapline.lib", TT, [characterise.Result(cell, TT, [], {}, [])],
+                         {"tapline_tap_1": 1.0}, "test")
+    text = path.read_text()
+    assert "  voltage_map (VSSD, 0);" in text
+    assert "    pg_pin (VSSD) {\n      pg_type : primary_ground;\n      voltage_name : VSSD;\n    }" in text
+    other = characterise.Cell("tapline_tap_2", ["VDD", "VSS", "VSSD"], [], {}, "", True, bias={"VSSD": 0.2})
+    with pytest.raises(CharacteriseError, match="bias VSSD of tapline_tap_2 is 0.2 V, but another cell holds it at "
+                                                "0 V"):
+        write_library(tmp_path / "lib" / "tapline.lib", TT, [characterise.Result(cell, TT, [], {}, []),
+                                                            characterise.Result(other, TT, [], {}, [])],
+                      {"tapline_tap_1": 1.0, "tapline_tap_2": 1.0}, "test")
+
+
 def test_description_needs_the_subcircuit(tmp_path):
     with pytest.raises(CharacteriseError, match="has no .subckt tapline_dly_1"):
         describe(tmp_path, GOOD, ".subckt other A Y VDD VSS\n.ends\n")

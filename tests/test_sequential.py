@@ -315,6 +315,18 @@ def test_flip_flop_description_refuses_bad_input(tmp_path, change, message):
         flip_flop(tmp_path, change(GOOD))
 
 
+def test_flip_flop_bias_must_be_zero(tmp_path):
+    biased = GOOD.replace("[flip_flop]", "bias = {VSSD = 0.0}\n[flip_flop]")
+    (tmp_path / "tapline_sdff_1.toml").write_text(biased)
+    (tmp_path / "tapline_sdff_1.spice").write_text(NETLIST.replace(" VSS\n", " VSS VSSD\n"))
+    cell = read_cell(tmp_path / "tapline_sdff_1.toml", tmp_path / "tapline_sdff_1.spice")
+    assert cell.bias == {"VSSD": 0.0}
+    assert "Vbias_VSSD VSSD 0 0" in ConstraintArc(cell, TT, tmp_path / "tapline_sdff_1.spice", "setup", "rise").deck()
+    (tmp_path / "tapline_sdff_1.toml").write_text(biased.replace("VSSD = 0.0", "VSSD = 0.2"))
+    with pytest.raises(CharacteriseError, match="counts no bias power, so hold its bias ports at 0 V"):
+        read_cell(tmp_path / "tapline_sdff_1.toml", tmp_path / "tapline_sdff_1.spice")
+
+
 def test_the_committed_description_is_read():
     cell = read_cell(ROOT / "cells" / "tapline_sdff_1" / "tapline_sdff_1.toml",
                      ROOT / "cells" / "tapline_sdff_1" / "tapline_sdff_1.cdl")

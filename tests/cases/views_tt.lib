@@ -770,4 +770,98 @@ library (tapline_tt_1p20V_25C) {
       }
     }
   }
+  cell (tapline_rx_1) {
+    area : 145.152;
+    cell_leakage_power : 150;
+    leakage_power () {
+      value : 100;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 200;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pg_pin (VSSD) {
+      pg_type : primary_ground;
+      voltage_name : VSSD;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (Y) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template_3x3) {
+          index_1 ("0.02, 0.06, 0.4");
+          index_2 ("0.001, 0.004, 0.025");
+          values ( \
+            "0.02, 0.03, 0.09", \
+            "0.031, 0.04149, 0.1", \
+            "0.08, 0.09, 0.15" \
+          );
+        }
+        rise_transition (delay_template_3x3) {
+          index_1 ("0.02, 0.06, 0.4");
+          index_2 ("0.001, 0.004, 0.025");
+          values ( \
+            "0.01, 0.02, 0.08", \
+            "0.012, 0.022, 0.082", \
+            "0.03, 0.04, 0.09" \
+          );
+        }
+        cell_fall (delay_template_3x3) {
+          index_1 ("0.02, 0.06, 0.4");
+          index_2 ("0.001, 0.004, 0.025");
+          values ( \
+            "0.018, 0.025, 0.07", \
+            "0.026, 0.03351, 0.08", \
+            "0.07, 0.08, 0.12" \
+          );
+        }
+        fall_transition (delay_template_3x3) {
+          index_1 ("0.02, 0.06, 0.4");
+          index_2 ("0.001, 0.004, 0.025");
+          values ( \
+            "0.008, 0.016, 0.06", \
+            "0.01, 0.018, 0.062", \
+            "0.025, 0.035, 0.07" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_template_3x3) {
+          index_1 ("0.02, 0.06, 0.4");
+          index_2 ("0.001, 0.004, 0.025");
+          values ( \
+            "0.004, 0.004, 0.004", \
+            "0.004, 0.0041, 0.004", \
+            "0.004, 0.004, 0.004" \
+          );
+        }
+        fall_power (energy_template_3x3) {
+          index_1 ("0.02, 0.06, 0.4");
+          index_2 ("0.001, 0.004, 0.025");
+          values ( \
+            "0.005, 0.005, 0.005", \
+            "0.005, 0.0052, 0.005", \
+            "0.005, 0.005, 0.005" \
+          );
+        }
+      }
+    }
+  }
 }

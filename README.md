@@ -10,8 +10,9 @@ Tapline is a cell library and a programmable delay macro for the IHP SG13G2 proc
 | `tapline_tap_1` | tap and end cell, ties `VDD` to the NWell and `VSS` to the substrate | 7 sites | klayout.db with the kit's `ntap1` and `ptap1` PCells |
 | `tapline_mux4_1` | 4:1 multiplexer, `Y` is `D0` to `D3` selected by `S1 S0` | 41 sites | klayout.db, from the column list in `cells/tapline_mux4_1/tapline_mux4_1.py`, routed by the project's stick router |
 | `tapline_sdff_1` | select flip-flop, `Q` follows `D` at `CK` rising | 39 sites | klayout.db, from the column list in `cells/tapline_sdff_1/tapline_sdff_1.py`, routed by the project's stick router |
+| `tapline_rx_1` | cross-domain receiver, `Y = A`, for `SDI` and `SCK` from the digital domain | 31 sites by 3 rows, a block | klayout.db with the kit's SG13_dev PCells, `cells/tapline_rx_1/tapline_rx_1.py` |
 
-Every leaf routes on GatPoly and Metal1 only, with its pins on Metal1, so Metal2 and above stay free for the slices. The leaves carry no ties of their own, so you must place a `tapline_tap_1` within 20 µm of every transistor (LU.a, LU.b), as the routed block and the slices do.
+Every row leaf routes on GatPoly and Metal1 only, with its pins on Metal1, so Metal2 and above stay free for the slices. The row leaves carry no ties of their own, so you must place a `tapline_tap_1` within 20 µm of every transistor (LU.a, LU.b), as the routed block and the slices do. The receiver is the exception: it is a block of whole rows with its own ties and Metal2 inside its outline (see Cross-domain receiver).
 
 Each cell has a one-page datasheet in `doc/datasheets/` with its delays, energy and leakage at tt and ss beside the nearest kit cell, and a Verilog model with `specify` delays in `verilog/`.
 
@@ -30,7 +31,7 @@ Two commands do everything on a fresh machine, from the project's root:
 | Command | Does |
 | --- | --- |
 | `make` | checks the tools, creates the Python environment, generates and draws every leaf into `build/gds/`, writes their LEF into `build/lef/`, extracts them and characterises them into `build/lib/`, `build/verilog/` and `build/doc/datasheets/`, and places and routes the block in `build/block/` |
-| `make test` | runs `make`, the shift chain timing of the routed block (printing its worst setup and hold slack at tt and ss), the unit tests, and `signoff run signoff/tapline.toml`, and prints the wall time of each stage |
+| `make test` | runs `make`, the shift chain timing of the routed block (printing its worst setup and hold slack at tt and ss), the unit tests, `signoff run signoff/tapline.toml` and `signoff run signoff/macro.toml`, and prints the wall time of each stage |
 
 `make views` copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed files. CI rebuilds them and compares.
 
@@ -84,6 +85,91 @@ The flip-flop needs two more things from the drawer, because the drawer puts one
 
 Poly pads of one net that the route leaves closer than Gat.b are joined into one shape. Every row leaf carries a `VDD` text on its NWell, because Magic's resistance extraction keeps an unnamed well apart from `VDD`. The well is still tied to `VDD` only by the tap.
 
+## Cross-domain receiver
+
+`tapline_rx_1` is the one place where the digital domain reaches the quiet macro. `SDI` and `SCK` each pass through one. `A` comes from a driver on the digital supply, through a series resistor into the gate node, which two clamps hold near `VSS` under ground stress. A Schmitt trigger takes the gate node, and an inverter drives `Y`, so `Y = A`.
+
+| Port | Direction | Connects to |
+| --- | --- | --- |
+| `A` | input | the digital driver of `SDI` or `SCK`, which swings between `VSSD` and the digital supply |
+| `Y` | output | `D` or `CK` of the select flip-flops |
+| `VDD`, `VSS` | supply | the quiet supply `VDDQ` and `VSSQ` |
+| `VSSD` | bias | the digital ground, sensed by a wire that carries no supply current |
+
+| Device | Value | Between |
+| --- | --- | --- |
+| series resistor | `rppd`, 1 µm by 6.6 µm, about 1.8 kΩ | `A` and the gate node |
+| main clamp | `sg13_lv_nmos`, 40 µm in 8 fingers, 0.13 µm | gate node and `VSS` |
+| clamp gate divider | two `rhigh`, 0.5 µm by 6.08 µm, about 20 kΩ each | `VSSD`, clamp gate and `VSS` |
+| clamp gate bound | two diode-connected `sg13_lv_nmos` of 4 µm in series each way | clamp gate and `VSS` |
+| reverse clamp | `sg13_lv_nmos`, 20 µm in 4 fingers, its gate on `VSS` through one more `rhigh` | gate node and `VSS` |
+| Schmitt trigger | stacks of 0.8 µm and 1 µm NMOS and of 0.8 µm and 2.8 µm PMOS, feedback NMOS of 1 µm to `VDD` and feedback PMOS of 1.6 µm to `VSS` | gate node to `MID` |
+| output inverter | 0.74 µm NMOS, 1.12 µm PMOS | `MID` to `Y` |
+
+The main clamp conducts while `VSSD` is above `VSS`, for the whole of a discharge, and the divider halves a normal ground offset on its gate. The bound keeps the clamp's own oxide within 1.65 V, and the reverse clamp holds the gate node when `VSSD` falls below `VSS`. The values are those of the Tapline architecture, Receiver design values.
+
+### Layout
+
+The receiver is a block of three rows, 31 sites by 3 rows (14.88 µm by 11.34 µm), with LEF class BLOCK, and carries its own `ptap1` and a 1 µm wide `ntap1`. Its rails lie at the row edges (`VSS` at 0 and 7.56 µm, `VDD` at 3.78 µm and 11.34 µm), so it abuts the tap leaves and kit cells of a slice's rows, with the second row flipped. The `VDD` rail at 3.78 µm is drawn only as stubs at the side edges, because the clamps stand across it. Three rows are needed because the resistors are 7.3 µm to 7.82 µm long: two rows leave 6.58 µm for an upright resistor, and lying flat the four of them leave too little width for the trigger beside 5 µm clamp fingers. At 31 sites, a receiver slice needs 31 sites plus two 7-site tap leaves and 8 track sites, 53 in all, so the receiver never sets the slice pitch (at least 63 sites for `tapline_mux4_1`).
+
+| Region | Holds |
+| --- | --- |
+| bottom two rows, left | the series resistor, upright, with `A` on its lower head, and the reverse clamp's `rhigh` |
+| bottom two rows, middle | the reverse clamp and the main clamp, 5 µm fingers sharing a source column, their sources straight into the `VSS` rail at 7.56 µm and their drains joined by a Metal2 plate to the series resistor's upper head, with a ptap column beside them |
+| bottom two rows, right | the divider (one `rhigh` flat under the clamps, with `VSSD` on its head) and the bound pairs |
+| top row | the trigger and the output inverter in four NMOS and PMOS columns, the ntap and `Y` |
+
+`A`, `Y` and `VSSD` are Metal2 pins, and Metal2 is used inside the outline only. The drawing script reads `cells/tapline_rx_1/tapline_rx_1.cdl` and refuses to write a layout whose devices differ from it. Each PCell subcell is named after the cell (`tapline_rx_1_ptap1_1`), because the tap leaf's `ntap1` and `ptap1` have other sizes and a merge of leaf GDS files by cell name would combine them.
+
+A scratch slice of tap leaves, the receiver and kit fill and inverter cells on both sides, in three rows, passed the kit's KLayout DRC (main and maximal rules) when the tap leaves stand in one column. Tap leaves two sites apart in neighbouring rows fail NBL.a inside the taps with or without the receiver, so the tiler must keep them in one column. The scratch builder is not part of the project.
+
+`tapline_rx_bare` is the same drawing without the two clamps, the divider and the bound, drawn by the same script with `-rd variant=bare`. Its `VSSD` pin is a pad joined to nothing, so both receivers wire into a bench the same way. It exists for the crossing bench only, and you must never use it in a macro.
+
+### First stage
+
+The first stage is a six-transistor Schmitt trigger, sized with the study `studies/receiver` (its README gives the runs). Its thresholds are taken from DC sweeps, because within a few millivolts of a threshold the trigger switches in microseconds at ss and −40 °C. A 100 ns triangle therefore reads the hysteresis up to 0.25 V too wide, and a trigger sized on such triangles could not meet both the ss window and 0.25 V at ff and 125 °C.
+
+### Benches
+
+`signoff/macro.toml` (kind analog, corners tt, ss and ff) runs three benches on the extracted receiver, each at −40 °C and 125 °C at every corner. Its rows are in `signoff/macro.limits.toml`.
+
+| Bench | What it does |
+| --- | --- |
+| `rx_hysteresis` (`benches/rx_hysteresis.py`) | sweeps the driver up and down in 1 mV DC steps with `VSSD` 0.2 V below, level with and 0.2 V above `VSS`, and takes each threshold at `A` where `Y` crosses half of `VDD` |
+| `rx_offset` (`benches/rx_offset.sp`) | holds `VSSD` 0.2 V above and below `VSS` with an ideal driver on `VSSD` low and high, and prints the current into `A` and `Y` as a share of `VDD` |
+| `rx_ground_step` (`benches/rx_ground_step.py`) | drives edges of 2.4 ns and 24 ns on `A` with `VSSD` stepped by 0.2 V in 0.1 ns, and counts rising `Y` edges |
+
+In `rx_ground_step`, each edge meets the step that pushes `A` back across the threshold it has just passed: `VSSD` falls during a rising edge and rises during a falling one. A step the other way only moves `A` further on. For each edge the step start is set on a grid of 9 points across the edge, then bisected to 10 ps around the start where the first stage's switching moment (`MID` crossing half of `VDD`) moves from after the step to before it. That is 64 transients at each corner and temperature. Every run's count of rising `Y` edges is judged, and a run in which the first stage never switches, `Y` does not end where `A` went, or ngspice stops, fails the bench.
+
+| Row | Limit | Corners |
+| --- | --- | --- |
+| `rx_hysteresis` | at least 0.25 V | tt, ss, ff |
+| `rx_threshold_low` | at least 0.3 V | ss |
+| `rx_threshold_high` | at most 0.78 V | ss |
+| `rx_input_current` | at most 10 µA | tt, ss, ff |
+| `rx_output_low`, `rx_output_high` | `Y` within 10% of each rail | tt, ss, ff |
+| `sck_single_shift` | exactly one rising `Y` edge per rising edge on `A` | tt, ss, ff |
+| `sck_no_false_shift` | no rising `Y` edge per falling edge on `A` | tt, ss, ff |
+
+The thresholds are bound at ss only, because the limits there (0.1 V inside the swing of a driver on a ground 0.2 V away, at 1.08 V) are the tightest.
+
+The figures below come from `signoff run signoff/macro.toml` on the working tree of this change (SIGNOFF PASS, 99 s of wall time on 8 cores, of which the three benches took 98 s together). Each threshold moves by at most 4 mV between the three `VSSD` offsets, and the table gives the figures with `VSSD` level with `VSS`.
+
+| Corner | Hysteresis (V) | Lower threshold (V) | Upper threshold (V) | Most current into `A` (µA) |
+| --- | --- | --- | --- | --- |
+| tt, −40 °C | 0.386 | 0.403 | 0.789 | 0.011 |
+| tt, 125 °C | 0.354 | 0.421 | 0.775 | 2.74 |
+| ss, −40 °C | 0.337 | 0.372 | 0.709 | 0.0005 |
+| ss, 125 °C | 0.319 | 0.384 | 0.703 | 0.57 |
+| ff, −40 °C | 0.426 | 0.438 | 0.864 | 0.089 |
+| ff, 125 °C | 0.378 | 0.466 | 0.844 | 7.81 |
+
+The most current into `A` flows with `VSSD` 0.2 V below `VSS` and the driver low, where the gate node sits about 0.2 V below `VSS`. `Y` stayed within 0.01% of its rail in every case, and `rx_ground_step` counted exactly one rising `Y` edge for every rising edge and none for every falling edge, in 64 transients at each corner and temperature.
+
+The fault `rx_trigger_feedback_narrow` (`tests/faults/rx_trigger_feedback_narrow.patch`) draws the trigger's feedback transistors 0.5 µm wide in the schematics and the drawing. The cells still pass DRC and LVS, and `rx_hysteresis` must fail: in a scratch copy the hysteresis fell to 0.217 V at ff and 125 °C, and only that row failed.
+
+The crossing bench, which stresses the unpowered receiver through `VSSD`, is not written yet (`plan:bench:crossing` and the `plan:spec:crossing_*` rows of `signoff/pending`).
+
 ## Characterisation
 
 The Liberty files `lib/tapline_tt_1p20V_25C.lib` and `lib/tapline_ss_1p08V_125C.lib` are written by the project's own characteriser, `scripts/characterise.py`, on the netlists that `signoff extract` writes into `build/extracted/`. The corners are read from the locked limits file.
@@ -108,7 +194,7 @@ Side inputs that cannot change the output in a state are held low instead of bei
 
 A cell with two outputs (`tapline_dly_1`) is measured with the other output unloaded, and each output's energy table holds the whole cell's energy for an input edge. `signoff`'s arcs check compares energy the same way.
 
-Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the four leaves that is 50 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, two timing runs and one leakage run of `tapline_dly_1`, and nine runs of `tapline_sdff_1`, of which six are constraint searches. The searches start first, because they are the longest. The 50 runs took 664 s of wall time on 8 cores in the CI run of commit 7ecb4ab on a clean clone, and the flip-flop's searches ran 910 transients at tt and 916 at ss.
+Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the five characterised cells that is 57 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, two timing runs and one leakage run of `tapline_dly_1`, nine runs of `tapline_sdff_1`, of which six are constraint searches, and one timing run and one leakage run of `tapline_rx_1`, and three receiver runs of `tapline_rx_1` (see Receiver below). The searches start first, because they are the longest. The 50 runs of the first four cells took 664 s of wall time on 8 cores in the CI run of commit 7ecb4ab on a clean clone, and the flip-flop's searches ran 910 transients at tt and 916 at ss.
 
 `scripts/write_verilog.py` writes `verilog/CELL.v` from the tt Liberty, with `specify` delays taken at 60 ps and 4 fF. `scripts/write_datasheet.py` writes the one-page datasheets in `doc/datasheets/` from both Liberty files, each beside the nearest kit cell at the same corner.
 
@@ -179,6 +265,14 @@ The margin is thinnest where a value is small. At −7.6 ps, 30% short moves `D`
 `scripts/write_verilog.py` writes a flip-flop whose state starts unknown, as the cell powers up, and goes unknown on a timing violation. Its `specify` block holds the `CK` to `Q` path at 60 ps and 4 fF, a `$setuphold` with the greater of the rising and falling `D` values at 60 ps, which may be negative, and a `$width` for each pulse level.
 
 A maintained characteriser was tried first. lctime is not served by the package registry here (it answered 403), so CharLib 1.0.0, the nearest one that is served, was tried on `tapline_dly_1` at tt. It crashed before writing a table, because the PySpice it installs with hands no `.meas` results back. With a local wrapper it wrote tables whose delays were 11 to 13% fast, because it takes the table slew as a 0 to 100% ramp, and its input capacitance (an AC sweep at 0 V) was 1.45 times lower than the charge over the swing. It also leaves the second output floating and writes no energy tables. The project therefore uses its own characteriser.
+
+### Receiver
+
+`tapline_rx_1` is characterised with the other cells, with `VSSD` held at 0 V. Its description file names `VSSD` under `bias`, and every deck ties a bias port with a DC source of that value. The Liberty files give `VSSD` as a second `pg_pin` of type `primary_ground` with `voltage_map (VSSD, 0)`, as the kit's IO cells do with their second ground, and `A` and `Y` stay related to `VDD` and `VSS`. The LEF gives `VSSD` as a ground pin, and the Verilog model leaves it out, as it leaves out `VDD` and `VSS`. The kit has no Schmitt-trigger buffer, so the datasheet sets no kit cell beside it (`no_kit_cell` in the description file says why).
+
+The same `make lib` measures the receiver figures of the datasheet at tt, ss and ff, the corners of `signoff/macro.limits.toml`, each at its own temperature, and writes them to `build/lib/tapline_rx_1.receiver.toml`. A corner that is also in the locked limits file must be the same there. One run a corner drives `A` with a triangle from 0 V to `VDD` and back, 50 µs each way, and takes each threshold where `Y` crosses half of `VDD`. The trigger switches slowly near its thresholds, so a 200 ns ramp read them 36 mV to 58 mV outside a DC sweep on the schematic, and a 10 µs ramp still 2 mV to 4 mV. The same run then holds `A` at `VDD` and at 0 V and takes the DC current into `A`, the clamps' leakage. These figures and the DC sweeps of `rx_hysteresis` in `signoff/macro.toml` are two methods on the same extraction, and at ss and 125 °C they gave 0.321 V and 0.319 V of hysteresis.
+
+The receiver adds 7 ngspice runs to `make lib`: two `A` to `Y` timing runs of 23 s to 26 s each, two leakage runs and three receiver runs of 13 s to 14 s, 90 s of single-thread time in all. `tests/test_receiver_figures.py` compares the tt figures with a DC sweep up and down and with an operating point on the CDL schematic. In its run on the extraction of this change the sweep gave 0.408 V and 0.784 V against 0.407 V and 0.785 V, and the operating point 2524 pA and −54.7 pA against 2502 pA and −48 pA into `A`.
 
 ## Routed block
 
@@ -272,7 +366,9 @@ The figures below come from `make block block-timing` and `signoff run` on the w
 | `tech/`, `tapline/` | the lclayout technology, the rule reader, the shared row frame, the stick drawer and router, the characteriser and the Liberty reader and writer |
 | `lef/` | committed LEF abstracts, rebuilt in CI |
 | `lib/`, `verilog/`, `doc/datasheets/` | committed Liberty, Verilog models and datasheets, generated and rebuilt in CI |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations of the library (`tapline.toml`) and of the receiver and macros (`macro.toml`), their limits and the open items |
+| `benches/` | the receiver benches of `signoff/macro.toml` |
 | `tests/` | unit tests, and `tests/faults/` with the deliberate test bugs that signoff plants |
 | `studies/review/` | ngspice decks of the second design review |
+| `studies/receiver/` | ngspice decks that sized the receiver's Schmitt trigger |
 | `doc/` | the design review table |
