@@ -20,7 +20,7 @@ proc parse {words} {
     if {[llength $words] == 0 || [string match -* [lindex $words 0]]} {
         fail "usage: magic -dnull -noconsole -rcfile KIT.magicrc scripts/write_lef.tcl CELL\
             \[-class CLASS\] \[-gds FILE\] \[-lef FILE\] PIN\[:DIRECTION\] ...\
-            (DIRECTION is input, output, inout, power or ground; VDD and VSS may be bare)"
+            (DIRECTION is input, output, inout, power, ground or bias; VDD and VSS may be bare)"
     }
     dict set options cell [lindex $words 0]
     set rest [lrange $words 1 end]
@@ -41,8 +41,8 @@ proc parse {words} {
             }
             set direction [dict get {VDD power VSS ground} $name]
         }
-        if {$direction ni {input output inout power ground}} {
-            fail "pin $name has direction '$direction'; use input, output, inout, power or ground"
+        if {$direction ni {input output inout power ground bias}} {
+            fail "pin $name has direction '$direction'; use input, output, inout, power, ground or bias"
         }
         if {[dict exists [dict get $options pins] $name]} {
             fail "pin $name is given twice"
@@ -136,6 +136,7 @@ proc write_abstract {options} {
             inout  { port $name class bidirectional; port $name use signal }
             power  { port $name class bidirectional; port $name use power; port $name shape abutment }
             ground { port $name class bidirectional; port $name use ground; port $name shape abutment }
+            bias   { port $name class input; port $name use ground }
         }
     }
 

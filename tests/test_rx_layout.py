@@ -1,6 +1,7 @@
 # Receiver drawing and its checks
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -331,3 +332,21 @@ def test_build_refuses(tmp_path, settings, message):
     assert result.returncode == 1
     assert message in result.stderr
     assert not target.exists()
+
+
+# LEF abstract
+
+def test_vssd_is_a_ground_input_that_needs_routing(drawn, tmp_path):
+    """VSSD is reached by a wire from the macro's pin, so its LEF pin must not claim to join by abutment."""
+    magicrc = KIT / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    lef = tmp_path / "tapline_rx_1.lef"
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(ROOT / "scripts" / "write_lef.tcl"),
+               "tapline_rx_1", "-class", "BLOCK", "-gds", str(drawn["full"][0]), "-lef", str(lef),
+               "A:input", "Y:output", "VDD", "VSS", "VSSD:bias"]
+    print("writing the LEF of the drawn receiver")
+    result = subprocess.run(command, cwd=tmp_path, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    pins = dict(re.findall(r"^  PIN (\w+)\n(.*?)^  END \1", lef.read_text(), re.MULTILINE | re.DOTALL))
+    assert "DIRECTION INPUT ;" in pins["VSSD"] and "USE GROUND ;" in pins["VSSD"]
+    assert "SHAPE" not in pins["VSSD"]
+    assert "SHAPE ABUTMENT ;" in pins["VSS"]

@@ -153,7 +153,7 @@ In `rx_ground_step`, each edge meets the step that pushes `A` back across the th
 
 The thresholds are bound at ss only, because the limits there (0.1 V inside the swing of a driver on a ground 0.2 V away, at 1.08 V) are the tightest.
 
-The figures below come from `signoff run signoff/macro.toml` on the working tree of this change (SIGNOFF PASS, 99 s of wall time on 8 cores, of which the three benches took 98 s together). Each threshold moves by at most 4 mV between the three `VSSD` offsets, and the table gives the figures with `VSSD` level with `VSS`.
+The figures below come from `signoff run signoff/macro.toml` in the CI run of commit b283128 on a clean clone (SIGNOFF PASS). That run took 93 s of wall time on 8 cores, of which the three benches took 79 s together. Each `rx_ground_step` run took 67 s to 72 s, each `rx_hysteresis` run 5 s to 10 s and each `rx_offset` run 1 s to 4 s, all sharing the cores. Each threshold moves by at most 4 mV between the three `VSSD` offsets, and the table gives the figures with `VSSD` level with `VSS`.
 
 | Corner | Hysteresis (V) | Lower threshold (V) | Upper threshold (V) | Most current into `A` (µA) |
 | --- | --- | --- | --- | --- |
@@ -194,7 +194,7 @@ Side inputs that cannot change the output in a state are held low instead of bei
 
 A cell with two outputs (`tapline_dly_1`) is measured with the other output unloaded, and each output's energy table holds the whole cell's energy for an input edge. `signoff`'s arcs check compares energy the same way.
 
-Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the five characterised cells that is 57 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, two timing runs and one leakage run of `tapline_dly_1`, nine runs of `tapline_sdff_1`, of which six are constraint searches, and one timing run and one leakage run of `tapline_rx_1`, and three receiver runs of `tapline_rx_1` (see Receiver below). The searches start first, because they are the longest. The 50 runs of the first four cells took 664 s of wall time on 8 cores in the CI run of commit 7ecb4ab on a clean clone, and the flip-flop's searches ran 910 transients at tt and 916 at ss.
+Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the five characterised cells that is 57 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, two timing runs and one leakage run of `tapline_dly_1`, nine runs of `tapline_sdff_1`, of which six are constraint searches, and one timing run and one leakage run of `tapline_rx_1`, and besides these three receiver runs of `tapline_rx_1` in all (see Receiver below). The searches start first, because they are the longest. The 57 runs took 370 s of wall time on 8 cores in the CI run of commit b283128 on a clean clone (the 50 runs of the first four cells took 664 s in the CI run of commit 7ecb4ab), and the flip-flop's searches ran 910 transients at tt and 916 at ss.
 
 `scripts/write_verilog.py` writes `verilog/CELL.v` from the tt Liberty, with `specify` delays taken at 60 ps and 4 fF. `scripts/write_datasheet.py` writes the one-page datasheets in `doc/datasheets/` from both Liberty files, each beside the nearest kit cell at the same corner.
 
@@ -268,11 +268,11 @@ A maintained characteriser was tried first. lctime is not served by the package 
 
 ### Receiver
 
-`tapline_rx_1` is characterised with the other cells, with `VSSD` held at 0 V. Its description file names `VSSD` under `bias`, and every deck ties a bias port with a DC source of that value. The Liberty files give `VSSD` as a second `pg_pin` of type `primary_ground` with `voltage_map (VSSD, 0)`, as the kit's IO cells do with their second ground, and `A` and `Y` stay related to `VDD` and `VSS`. The LEF gives `VSSD` as a ground pin, and the Verilog model leaves it out, as it leaves out `VDD` and `VSS`. The kit has no Schmitt-trigger buffer, so the datasheet sets no kit cell beside it (`no_kit_cell` in the description file says why).
+`tapline_rx_1` is characterised with the other cells, with `VSSD` held at 0 V. Its description file names `VSSD` under `bias`, and every deck ties a bias port with a DC source of that value. The Liberty files give `VSSD` as a second `pg_pin` of type `primary_ground` with `voltage_map (VSSD, 0)`, as the kit's IO cells do with their second ground, and `A` and `Y` stay related to `VDD` and `VSS`. The LEF gives `VSSD` as an input of use GROUND with no SHAPE ABUTMENT (`VSSD:bias` for `scripts/write_lef.tcl`), because a wire from the macro's `VSSD` pin reaches it, and the Verilog model leaves it out, as it leaves out `VDD` and `VSS`. The kit has no Schmitt-trigger buffer, so the datasheet sets no kit cell beside it (`no_kit_cell` in the description file says why).
 
-The same `make lib` measures the receiver figures of the datasheet at tt, ss and ff, the corners of `signoff/macro.limits.toml`, each at its own temperature, and writes them to `build/lib/tapline_rx_1.receiver.toml`. A corner that is also in the locked limits file must be the same there. One run a corner drives `A` with a triangle from 0 V to `VDD` and back, 50 µs each way, and takes each threshold where `Y` crosses half of `VDD`. The trigger switches slowly near its thresholds, so a 200 ns ramp read them 36 mV to 58 mV outside a DC sweep on the schematic, and a 10 µs ramp still 2 mV to 4 mV. The same run then holds `A` at `VDD` and at 0 V and takes the DC current into `A`, the clamps' leakage. These figures and the DC sweeps of `rx_hysteresis` in `signoff/macro.toml` are two methods on the same extraction, and at ss and 125 °C they gave 0.321 V and 0.319 V of hysteresis.
+The same `make lib` measures the receiver figures of the datasheet at tt, ss and ff, the corners of `signoff/macro.limits.toml`, each at its own temperature, and writes them to `build/lib/tapline_rx_1.receiver.toml`. A corner that is also in the locked limits file must be the same there. One run a corner drives `A` with a triangle from 0 V to `VDD` and back, 50 µs each way, and takes each threshold where `Y` crosses half of `VDD`. The trigger switches slowly near its thresholds, so a 200 ns ramp read them 36 mV to 58 mV outside a DC sweep on the schematic, and a 10 µs ramp still 2 mV to 4 mV. The same run then holds `A` at `VDD` and at 0 V and takes the DC current into `A`, the clamps' leakage. These figures and the DC sweeps of `rx_hysteresis` in `signoff/macro.toml` are two methods on the same extraction, and at ss and 125 °C they gave 0.321 V and 0.319 V of hysteresis in the CI run of commit b283128.
 
-The receiver adds 7 ngspice runs to `make lib`: two `A` to `Y` timing runs of 23 s to 26 s each, two leakage runs and three receiver runs of 13 s to 14 s, 90 s of single-thread time in all. `tests/test_receiver_figures.py` compares the tt figures with a DC sweep up and down and with an operating point on the CDL schematic. In its run on the extraction of this change the sweep gave 0.408 V and 0.784 V against 0.407 V and 0.785 V, and the operating point 2524 pA and −54.7 pA against 2502 pA and −48 pA into `A`.
+The receiver adds 7 ngspice runs to `make lib`. In one `make lib` of this change they took 90 s of single-thread time in all: two `A` to `Y` timing runs of 23 s to 26 s each, two leakage runs of 0.5 s and three receiver runs of 13 s to 14 s. `tests/test_receiver_figures.py` compares the tt figures with a DC sweep up and down and with an operating point on the CDL schematic. In its run on the extraction of this change the sweep gave 0.408 V and 0.784 V against 0.407 V and 0.785 V, and the operating point 2524 pA and −54.7 pA against 2502 pA and −48 pA into `A`.
 
 ## Routed block
 
