@@ -8,8 +8,13 @@ NSD = (7, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
 PSD = (14, 0)
 NWELL = (31, 0)
+EXTBLOCK = (111, 0)
 PR_BOUNDARY = (189, 4)
 
 # CoreSite and rails, in nm

@@ -361,6 +361,12 @@ def lef_class(path, name):
     return found.group(1)
 
 
+def spoken(items):
+    """Items as a sentence lists them: a, b and c."""
+    items = list(items)
+    return " and ".join(items) if len(items) < 3 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
 def whole(value, what):
     count = round(value)
     if count < 1 or abs(value - count) > 1e-6:
@@ -635,9 +641,7 @@ class Sheet:
         lines += table(header, rows) + [""]
         lines += ["The figures are pin capacitance, and a dash marks one that does not apply to the pin.", ""]
         if supplies:
-            named = [f"{pin} ({kind})" for pin, kind in supplies]
-            listed = " and ".join(named) if len(named) < 3 else f"{', '.join(named[:-1])} and {named[-1]}"
-            lines += [f"The supply pins are {listed}.", ""]
+            lines += [f"The supply pins are {spoken(f'{pin} ({kind})' for pin, kind in supplies)}.", ""]
         bias = self.description.get("bias", {})
         if bias:
             held = " and ".join(f"{port} at {volts:g} V" for port, volts in bias.items())
@@ -831,8 +835,7 @@ class Sheet:
         header = ["Corner", "VDD (V)", "Temperature (°C)", "Lower threshold (V)", "Upper threshold (V)",
                   "Hysteresis (V)", f"Into {pin}, {pin} high (pA)", f"Into {pin}, {pin} low (pA)"]
         ramp = self.receiver["ramp_ns"] / 1000
-        names = list(corners)
-        listed = " and ".join(names) if len(names) < 3 else f"{', '.join(names[:-1])} and {names[-1]}"
+        listed = spoken(corners)
         return ["## Receiver figures", "",
                 f"The thresholds are the voltages at {pin} where {output} crosses half of VDD while {pin} rises "
                 f"from 0 V to VDD in {ramp:g} µs and falls back in {ramp:g} µs. The hysteresis is the upper "

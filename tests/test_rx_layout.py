@@ -19,8 +19,6 @@ SCRIPT = ROOT / "cells" / "tapline_rx_1" / "tapline_rx_1.py"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 HEIGHT = 3 * row.ROW_HEIGHT
 HALF_RAIL = row.RAIL_WIDTH // 2
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
 
 
 def load(name, path):
@@ -268,9 +266,9 @@ def test_only_rails_come_near_the_side_edges(drawn, variant):
 @pytest.mark.parametrize("variant", ["full", "bare"])
 def test_signal_pins_sit_on_metal2_pads(drawn, variant):
     _, layout, cell = drawn[variant]
-    pins = region(layout, cell, METAL2_PIN)
+    pins = region(layout, cell, row.METAL2_PIN)
     least = rx.VIA + 2 * rx.VIA_END
-    labels = {text.string: text for text in texts(layout, cell, METAL2_TEXT)}
+    labels = {text.string: text for text in texts(layout, cell, row.METAL2_TEXT)}
     assert set(labels) == {"A", "VSSD", "Y"}
     for name, text in labels.items():
         pad = pins.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1)))

@@ -22,13 +22,6 @@ ROWS = 3
 HEIGHT = ROWS * row.ROW_HEIGHT
 MAX_SITES = 41
 
-# Kit layers that the row template does not name
-EXTBLOCK = (111, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-
 # MOS PCell geometry in nm, as the kit's nmos and pmos draw it from Cnt.a, Cnt.c, Cnt.f and Gat.c
 CONTACT = 160
 CONTACT_ENCLOSURE = 70
@@ -511,8 +504,8 @@ class Sheet:
 
     def via(self, x, y, metal1="y", metal2="x"):
         """A Via1 centred on (x, y), its Metal1 and Metal2 landings long in the directions given."""
-        self.put(VIA1, db.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
-        for layer, along, across in ((row.METAL1, metal1, LANDING[0]), (METAL2, metal2, TRACK)):
+        self.put(row.VIA1, db.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+        for layer, along, across in ((row.METAL1, metal1, LANDING[0]), (row.METAL2, metal2, TRACK)):
             wide, tall = (LANDING[1], across) if along == "x" else (across, LANDING[1])
             self.put(layer, db.Box(x - wide // 2, y - tall // 2, x + wide // 2, y + tall // 2))
 
@@ -560,9 +553,9 @@ def place_resistor(sheet, device):
 
     # refuse a PCell that drew other heads or another EXTBlock than planned
     heads = sorted(device.heads, key=lambda box: (box.left, box.bottom))
-    if shapes(row.METAL1) != heads or shapes(EXTBLOCK) != [device.extent]:
+    if shapes(row.METAL1) != heads or shapes(row.EXTBLOCK) != [device.extent]:
         raise ReceiverError(f"{device.model} {device.name} drew heads {shapes(row.METAL1)} and EXTBlock "
-                            f"{shapes(EXTBLOCK)}, not {heads} and {device.extent}")
+                            f"{shapes(row.EXTBLOCK)}, not {heads} and {device.extent}")
 
 
 def place_tie(sheet, device, box):
@@ -619,7 +612,7 @@ def draw(layout, receiver, variant):
     for x in (RISER, width - RISER):
         sheet.via(x, row.ROW_HEIGHT, "x", "y")
         sheet.via(x, HEIGHT, "x", "y")
-        put(METAL2, db.Box(x - TRACK // 2, row.ROW_HEIGHT - LANDING[1] // 2, x + TRACK // 2, HEIGHT + LANDING[1] // 2))
+        put(row.METAL2, db.Box(x - TRACK // 2, row.ROW_HEIGHT - LANDING[1] // 2, x + TRACK // 2, HEIGHT + LANDING[1] // 2))
 
     # join the VSS rails between the rppd and the reverse rhigh
     series = receiver.resistors["XRSERIES"]
@@ -635,13 +628,13 @@ def draw(layout, receiver, variant):
     middle = head.center().y
     for x in (head.left + PAD // 2, head.right - PAD // 2):
         sheet.via(x, middle, "x", "x")
-    sheet.label((METAL2, METAL2_PIN, METAL2_TEXT), "A", db.Box(head.left, middle - PAD // 2, head.right, middle + PAD // 2))
+    sheet.label((row.METAL2, row.METAL2_PIN, row.METAL2_TEXT), "A", db.Box(head.left, middle - PAD // 2, head.right, middle + PAD // 2))
 
     # put VSSD on a pad over the sense rhigh's left head, which the bare receiver leaves unconnected
     centre = receiver.resistors["XRSENSE"].heads[0].center()
     if full:
         sheet.via(centre.x, centre.y, "y", "y")
-    sheet.label((METAL2, METAL2_PIN, METAL2_TEXT), "VSSD",
+    sheet.label((row.METAL2, row.METAL2_PIN, row.METAL2_TEXT), "VSSD",
                 db.Box(centre.x - PAD // 2, centre.y - PAD // 2, centre.x + PAD // 2, centre.y + PAD // 2))
 
     draw_trigger(sheet, receiver, gate_head)
@@ -715,7 +708,7 @@ def draw_trigger(sheet, receiver, gate_head):
     via_y = drain.top - LANDING[1] // 2
     sheet.via(drain.center().x, via_y, "y", "y")
     x = drain.center().x
-    sheet.label((METAL2, METAL2_PIN, METAL2_TEXT), "Y", db.Box(x - PAD // 2, via_y - TRACK // 2, x + PAD // 2, via_y - TRACK // 2 + PAD))
+    sheet.label((row.METAL2, row.METAL2_PIN, row.METAL2_TEXT), "Y", db.Box(x - PAD // 2, via_y - TRACK // 2, x + PAD // 2, via_y - TRACK // 2 + PAD))
 
     # join the stack nodes on Metal2 tracks
     for net, names in (("STACK_N", ("MN1", "MN1B", "MN3")), ("STACK_P", ("MP1", "MP1B", "MP3"))):
@@ -726,7 +719,7 @@ def draw_trigger(sheet, receiver, gate_head):
                 x = t[name].column(k).center().x
                 sheet.via(x, y, "y", "x")
                 xs.append(x)
-        put(METAL2, db.Box(min(xs) - LANDING[1] // 2, y - TRACK // 2, max(xs) + LANDING[1] // 2, y + TRACK // 2))
+        put(row.METAL2, db.Box(min(xs) - LANDING[1] // 2, y - TRACK // 2, max(xs) + LANDING[1] // 2, y + TRACK // 2))
 
 
 def draw_clamps(sheet, receiver, gate_head):
@@ -750,12 +743,12 @@ def draw_clamps(sheet, receiver, gate_head):
         for n in range(count):
             sheet.via(column.center().x, first + n * (VIA + VIA_SPACE), "y", "y")
     plate = db.Box(drains[0].center().x - LANDING[1] // 2, bottom, drains[-1].center().x + LANDING[1] // 2, middle_vss + ARM // 2)
-    put(METAL2, plate)
+    put(row.METAL2, plate)
 
     # take GATE from the plate over the rhigh's VSS head to the rppd's top head, as wide as the
     # clamp current wants and M2.e clear of the Schmitt trigger's tracks
-    put(METAL2, db.Box(gate_head.left, middle_vss - ARM // 2, plate.left, middle_vss + ARM // 2))
-    put(METAL2, db.Box(gate_head.left, middle_vss - ARM // 2, gate_head.right, gate_head.top))
+    put(row.METAL2, db.Box(gate_head.left, middle_vss - ARM // 2, plate.left, middle_vss + ARM // 2))
+    put(row.METAL2, db.Box(gate_head.left, middle_vss - ARM // 2, gate_head.right, gate_head.top))
     for x in (gate_head.left + PAD // 2, gate_head.right - PAD // 2):
         sheet.via(x, gate_head.center().y, "x", "x")
 
@@ -846,7 +839,7 @@ def draw_bound(sheet, receiver):
     low_y, high_y = up1.box.center().y, down2.box.center().y
     sheet.via(x, low_y, "y", "y")
     sheet.via(x, high_y, "y", "y")
-    put(METAL2, db.Box(x - TRACK // 2, low_y - LANDING[1] // 2, x + TRACK // 2, high_y + LANDING[1] // 2))
+    put(row.METAL2, db.Box(x - TRACK // 2, low_y - LANDING[1] // 2, x + TRACK // 2, high_y + LANDING[1] // 2))
 
 
 def write(path, variant="full", sites=None):
