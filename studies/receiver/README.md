@@ -21,4 +21,4 @@ Results of the run of this study on the decks as committed (V, lower / upper, hy
 | ff, −40 °C | 0.436 / 0.864, 0.428 | 0.415 / 0.880, 0.465 | 0.526 / 0.820, 0.294 | 0.513 / 0.828, 0.315 |
 | ff, 125 °C | 0.464 / 0.843, 0.378 | 0.452 / 0.855, 0.403 | 0.528 / 0.820, 0.292 | 0.515 / 0.828, 0.313 |
 
-The triangle overstates the hysteresis, by up to 0.25 V at ss and −40 °C. Near each threshold the trigger's loop gain passes one while its devices are in weak inversion, so it switches slowly. In a schematic run of the whole receiver at ss and −40 °C, a step to 5 mV past the DC upper threshold took 1.3 µs to switch `Y`, and 10 mV past it 0.8 µs. Sized on triangles, a plain six-transistor trigger could not meet the ss window and 0.25 V at ff and 125 °C together (a random search of 300 sizings came to within 1 mV of the limits), which is why the switched variant was tried. Sized on DC sweeps, the plain trigger meets every limit by about 0.07 V: 0.319 V of hysteresis at ss and 125 °C, and thresholds of 0.369 V and 0.709 V at ss and −40 °C. `tapline_rx_1` therefore uses `trigger_six`, and its bench `rx_hysteresis` takes the thresholds from DC sweeps.
+The triangle overstates the hysteresis, by up to 0.25 V at ss and −40 °C. Near each threshold the trigger's loop gain passes one while its devices are in weak inversion, so it switches slowly. In a schematic run of the whole receiver at ss and −40 °C, a step to 5 mV past the DC upper threshold took 1.3 µs to switch `Y`, and 10 mV past it 0.8 µs. Sized on triangles, a plain six-transistor trigger could not meet the ss window and 0.25 V at ff and 125 °C together (a random search of 300 sizings came to within 1 mV of the limits), which is why the switched variant was tried. The random and local searches, on both triggers and by both methods, were scratch scripts around these decks and are not kept; only the two chosen sizings are committed. Sized on DC sweeps, the plain trigger meets every limit by about 0.07 V: 0.319 V of hysteresis at ss and 125 °C, and thresholds of 0.369 V and 0.709 V at ss and −40 °C. `tapline_rx_1` therefore uses `trigger_six`, and its bench `rx_hysteresis` takes the thresholds from DC sweeps.
