@@ -155,9 +155,13 @@ its deck, and the deck name carries the corner.
      - ``tapline_rx_1`` is drawn with the divider and the MOS bound of the
        receiver revision, and signoff ``lvs`` matches its 18 devices. The
        rerun of the crossing study gives a clamp gate-source peak of 1.43 V
-       at +2000 V (``crossing_ss_plan``). The row on the drawn receiver
-       waits for the crossing bench: ``plan:spec:crossing_oxide``,
-       ``plan:bench:crossing``.
+       at +2000 V (``crossing_ss_plan``). Row ``crossing_oxide`` of the
+       crossing bench in ``signoff/macro.toml`` probes every thin oxide of
+       the extracted receiver at tt, ss and ff. Within the discharge the
+       worst is 1.54 V (``MCLAMP`` gate to source, ss, +2000 V, 2 ns), but
+       after a negative stress with the driver input low it reaches 1.99 V
+       at ff (finding X1 below), so the row is open:
+       ``macro:spec:crossing_oxide``.
    * - A ground step during an ``SCK`` edge shifts the code twice.
      - yes
      - In ``sck_double_shift_ff`` a rising edge shifts twice for steps
@@ -497,8 +501,10 @@ the shared plan sized the fix, and its figures below come from a rerun of its
      - ``tapline_rx_1`` as drawn holds the divider and the bound and no
        antenna diode (signoff ``lvs``, 18 devices). The rerun of
        ``crossing_ss_plan`` gives a clamped gate of 0.77 V and a clamp
-       gate-source of 1.43 V at +2000 V. The row on the drawn receiver waits
-       for the crossing bench: ``plan:spec:crossing_oxide``.
+       gate-source of 1.43 V at +2000 V. On the extracted receiver, with
+       the bus resistances, the crossing bench gives a clamp gate-source of
+       1.54 V at ss, +2000 V, 2 ns, and a receiver gate of 0.74 V (row
+       ``crossing_oxide``, open for finding X1 only).
    * - V2
      - The clamp gate followed ``VSSD`` down to −0.84 V at ff, −250 V, so the
        with-clamp over without-clamp ratio stayed at 0.81 for any series
@@ -508,8 +514,10 @@ the shared plan sized the fix, and its figures below come from a rerun of its
        tied to ``VSSQ`` through ``rhigh``.
      - ``MREVERSE`` and ``XRREVERSE`` in the drawing (signoff ``lvs``). The
        rerun of ``crossing_ff_plan`` gives a worst ratio of 0.39, at −250 V
-       (0.504 V against 1.296 V). The row on the drawn receiver waits for the
-       crossing bench: ``plan:spec:crossing_ratio``.
+       (0.504 V against 1.296 V). Row ``crossing_ratio`` of the crossing
+       bench holds on the extracted receivers at every level, polarity,
+       rise, driver state and corner, at most 0.35 (tt, −250 V), and the fault
+       ``clamp_gate_resistor_cut`` must break it.
    * - V3
      - Stepping the ground every 10 ps across both edges would have taken
        15,840 transients, 23 to 63 minutes on 8 cores, and the reverse-biased
@@ -542,3 +550,38 @@ the shared plan sized the fix, and its figures below come from a rerun of its
        bound at 10 µA.
      - Row ``rx_input_current`` of ``signoff/macro.toml`` at tt, ss and ff,
        each at −40 °C and 125 °C.
+
+Crossing bench
+--------------
+
+Building the crossing bench on the extracted receivers raised one more case.
+It was found by a run, not by a reviewer, and the plan is not changed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - After a −2000 V stress with the driver input low, the receiver's
+       protection current (from ``VSSQ`` through the clamps and the series
+       resistor into the driver output) charges the digital domain's
+       100 pF to about 2 V through the driver's PMOS, and the bench's rail
+       clamp, an ideal diode, conducts the other way only. Once ``VSSD``
+       returns, the driver output and the receiver gate sit near 2 V with
+       the quiet domain unpowered: +1.99 V at ff, +1.82 V at tt and +1.69 V at ss on the extracted
+       receiver, every thin oxide on the gate node above 1.65 V. A 100 ns
+       window ends while the gate node is still below 0 V and misses it.
+     - high
+     - Proposed, not built: a PMOS of 1 µm from the gate node to ``VDD``,
+       gate and drain on ``VDD``, brings the worst oxide to 1.21 V at ff on
+       the schematic (``studies/aftermath``). It changes the receiver, so it
+       needs a design review and a new drawing of ``tapline_rx_1``.
+     - The crossing bench's aftermath window (to 20 µs), row
+       ``crossing_oxide``, open as ``macro:spec:crossing_oxide``.
+       ``tests/test_crossing.py`` checks that a later peak counts where it is
+       worse and that a run whose discharge has not ended fails.

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+# Crossing peaks table
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+LEVELS = (500, -500, 2000, -2000)
+RISES = ("2", "10")
+NMOS = "MN1 gate-source"
+
+
+class TableError(Exception):
+    pass
+
+
+def read(folder, corner):
+    """Rows of one corner's crossing_peaks.csv, keyed by cell, rise, driver, level and quantity."""
+    path = Path(folder) / corner / "crossing_peaks.csv"
+    if not path.is_file():
+        raise TableError(f"{path} does not exist; run signoff run signoff/macro.toml first")
+    rows = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            try:
+                key = (row["cell"], row["rise_ns"], row["driver"], int(row["level_v"]), row["quantity"])
+                rows[key] = (float(row["peak_v"]), row["window"])
+            except (KeyError, ValueError) as error:
+                raise TableError(f"{path}: cannot read {row}: {error}") from None
+    if not rows:
+        raise TableError(f"{path} holds no peaks")
+    return rows
+
+
+def pick(rows, cell, rise, level, quantity):
+    """The worst of both driver states, with the state that set it."""
+    found = []
+    for driver in ("low", "high"):
+        key = (cell, rise, driver, level, quantity)
+        if key not in rows:
+            raise TableError(f"no {quantity} of {cell} at {level} V, {rise} ns, driver input {driver}")
+        found.append((rows[key][0], driver, rows[key][1]))
+    return max(found, key=lambda entry: abs(entry[0]))
+
+
+def table(folder):
+    """Markdown rows of the peaks at 500 V and 2000 V of both polarities, at each corner and rise."""
+    lines = ["| Corner | Stress | Rise (ns) | VSSD − VSSQ (V) | Without clamps (V) | With clamps (V) | Ratio | "
+             "Worst thin oxide (V) |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for corner in CORNERS:
+        rows = read(folder, corner)
+        for level in LEVELS:
+            for rise in RISES:
+                ground = pick(rows, "tapline_rx_1", rise, level, "VSSD-VSSQ")
+                bare = pick(rows, "tapline_rx_bare", rise, level, NMOS)
+                clamped = pick(rows, "tapline_rx_1", rise, level, NMOS)
+                ratios = [abs(rows[("tapline_rx_1", rise, driver, level, NMOS)][0]) /
+                          abs(rows[("tapline_rx_bare", rise, driver, level, NMOS)][0]) for driver in ("low", "high")]
+                oxides = [(abs(value), quantity, driver, window)
+                          for (cell, at_rise, driver, at_level, quantity), (value, window) in rows.items()
+                          if cell == "tapline_rx_1" and at_rise == rise and at_level == level and window]
+                oxide = max(oxides)
+                late = ", aftermath" if oxide[3] == "aftermath" else ""
+                lines.append(f"| {corner} | {level:+d} V | {rise} | {ground[0]:+.2f} | {bare[0]:+.2f} | "
+                             f"{clamped[0]:+.2f}{', aftermath' if clamped[2] == 'aftermath' else ''} | "
+                             f"{max(ratios):.2f} | {oxide[0]:.2f} ({oxide[1]}, driver {oxide[2]}{late}) |")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Print the crossing bench's peaks at 500 V and 2000 V as a table.")
+    parser.add_argument("folder", nargs="?", default=ROOT / "build" / "signoff" / "macro" / "spec" / "crossing",
+                        help="the crossing bench's folder of a signoff run")
+    arguments = parser.parse_args()
+    try:
+        print("\n".join(table(arguments.folder)))
+    except TableError as error:
+        sys.exit(f"crossing_table: error: {error}")
+
+
+if __name__ == "__main__":
+    main()

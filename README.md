@@ -131,7 +131,7 @@ The first stage is a six-transistor Schmitt trigger, sized with the study `studi
 
 ### Benches
 
-`signoff/macro.toml` (kind analog, corners tt, ss and ff) runs three benches on the extracted receiver, each at −40 °C and 125 °C at every corner. Its rows are in `signoff/macro.limits.toml`.
+`signoff/macro.toml` (kind analog, corners tt, ss and ff) runs three benches on the extracted receiver, each at −40 °C and 125 °C at every corner, and the crossing bench below at each corner's own temperature. Its rows are in `signoff/macro.limits.toml`.
 
 | Bench | What it does |
 | --- | --- |
@@ -168,7 +168,76 @@ The most current into `A` flows with `VSSD` 0.2 V below `VSS` and the driver low
 
 The fault `rx_trigger_feedback_narrow` (`tests/faults/rx_trigger_feedback_narrow.patch`) draws the trigger's feedback transistors 0.5 µm wide in the schematics and the drawing. The cells still pass DRC and LVS, and `rx_hysteresis` must fail: in a scratch copy the hysteresis fell to 0.217 V at ff and 125 °C, and only that row failed.
 
-The crossing bench, which stresses the unpowered receiver through `VSSD`, is not written yet (`plan:bench:crossing` and the `plan:spec:crossing_*` rows of `signoff/pending`).
+### Crossing bench
+
+The crossing bench (`crossing`, `benches/crossing.py` with the decks of `tapline/crossing.py`) stresses the unpowered receiver through its digital ground, once as `tapline_rx_1` and once as `tapline_rx_bare`, on their extracted netlists at tt, ss and ff. Each case is one deck:
+
+| Part | Model | Source |
+| --- | --- | --- |
+| Human-body network | 100 pF charged to ±250, ±500, ±1000 and ±2000 V, 1.5 kΩ, and 1.487 µH or 8.904 µH, for a 10% to 90% rise of 2 ns or 10 ns into a short | the CDM dissertation, Section 1.1; the inductance is solved from the series RLC |
+| `VSSD` bus | 0.5 Ω from the stressed pin to the link | the CDM dissertation, Section 2.5 (the resistance that one tap location added) |
+| Ground link | one `diodevdd_4kv` and one `diodevss_4kv` of the kit, anti-parallel | stand-in for `tapline_apd_1` (`plan:project:kit_diode_link`) |
+| `VSSQ` bus | 0.75 Ω from the link to the grounded `VSSQ` pin | the CDM dissertation, Section 3.5 (separated ground routing) |
+| Digital domain | 100 pF from `VDDD` to `VSSD` and an ideal diode from `VSSD` to `VDDD` | the Tapline architecture, Benches |
+| Driver | the kit's `sg13g2_inv_1` on `VDDD` and `VSSD`, its input tied to `VSSD` (low) or `VDDD` (high) | the same |
+| Receiver | `VDD` and `VSS` on the grounded `VSSQ` pin, `VSSD` on the stressed pin, 4 fF on `Y` | the quiet supply is unpowered and held by the macro's decoupling |
+
+The driver's ground taps `VSSD` at the stressed pin and the receiver's at the grounded `VSSQ` pin, so every bus drop adds to the receiver's gate-source voltage (Equation 2.1 of the CDM dissertation, Section 2.5, without its I5 R_VSS2b term).
+
+Each deck runs two transients from the same start. The discharge window covers 100 ns in steps of at most 50 ps. The aftermath window runs to 20 µs in steps of at most 5 ns and counts only what comes after 100 ns, and by its end the discharge current must have fallen below 0.01% of its peak. The aftermath matters after a negative stress with the driver input low: the receiver's protection current then charges the digital domain through the driver's PMOS, and once `VSSD` returns, the driver output and the receiver gate sit at that charge while the quiet domain is unpowered.
+
+The bench probes every extracted MOS finger of the receiver, gate to source, gate to drain and gate to bulk, and names it after its schematic device by its model and its gate and channel nets. It prints, for each case, `VSSD` minus `VSSQ`, the current, the driver output against its own ground and the receiver NMOS (`MN1`) gate-source peak with and without the clamps, then every device's oxide peaks, each with the driver state (and the window) that set it. Every signed peak goes to `crossing_peaks.csv` in the bench's run folder, and `scripts/crossing_table.py` prints the table below from it. A deck that ngspice cannot finish, an unreadable line, a missing probe or a discharge that has not ended fails the bench.
+
+| Row | Figure | Limit |
+| --- | --- | --- |
+| `crossing_lower` | without-clamp minus with-clamp `MN1` peak, every level, polarity, rise and driver state | at least 0 V |
+| `crossing_ratio` | with-clamp over without-clamp `MN1` peak, at the same points | at most 0.8 |
+| `crossing_stress` | without-clamp `MN1` peak at 500 V and above | at least 1 V |
+| `crossing_oxide` | largest peak across any thin oxide of `tapline_rx_1` | at most 1.65 V |
+| `crossing_stretch` | with-clamp `MN1` peak at 2000 V (stretch) | at most 1.5 V |
+
+The fault `clamp_gate_resistor_cut` (`tests/faults/clamp_gate_resistor_cut.patch`) removes `XRSENSE`, the `rhigh` from `VSSD` to the clamp gate, from the schematic and the drawing of `tapline_rx_1`. The cut cell still passes DRC and LVS (`signoff run signoff/macro.toml --only drc,lvs` on a patched scratch copy), and `crossing_ratio` must fail. In the fault run of the same `signoff run`, every point of positive stress was over 0.8 (0.85 to 0.98), and the row failed as the entry requires.
+
+The figures below come from `signoff run signoff/macro.toml` on the work tree of commit RUN_COMMIT (SIGNOFF OPEN, with `crossing_oxide` open), printed by `scripts/crossing_table.py`. Each figure is the worse of the two driver states, and the ratio is the worst of the two. The bench ran 64 decks at each corner, 113 s to 163 s of wall time a corner with a third of the 8 cores each, 225 s to 323 s of ngspice, and no deck longer than 13 s.
+
+| Corner | Stress | Rise (ns) | VSSD − VSSQ (V) | Without clamps (V) | With clamps (V) | Ratio | Worst thin oxide (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | +500 V | 2 | +2.74 | +2.44 | +0.55 | 0.22 | 1.07 (MCLAMP gate-source, driver low) |
+| tt | +500 V | 10 | +2.62 | +2.34 | +0.42 | 0.18 | 1.05 (MCLAMP gate-source, driver low) |
+| tt | -500 V | 2 | -2.38 | -2.11 | -0.55 | 0.26 | 0.82 (MCLAMP gate-source, driver low) |
+| tt | -500 V | 10 | -2.28 | -2.04 | -0.52 | 0.25 | 0.81 (MCLAMP gate-source, driver high) |
+| tt | +2000 V | 2 | +8.00 | +7.69 | +0.74 | 0.10 | 1.49 (MCLAMP gate-source, driver low) |
+| tt | +2000 V | 10 | +7.52 | +7.23 | +0.52 | 0.07 | 1.46 (MCLAMP gate-source, driver low) |
+| tt | -2000 V | 2 | -6.43 | -6.14 | +1.80, aftermath | 0.29 | 1.80 (MCLAMP gate-source, driver low, aftermath) |
+| tt | -2000 V | 10 | -6.06 | -5.79 | +1.82, aftermath | 0.31 | 1.82 (MCLAMP gate-source, driver low, aftermath) |
+| ss | +500 V | 2 | +2.67 | +2.39 | +0.50 | 0.21 | 1.06 (MCLAMP gate-source, driver low) |
+| ss | +500 V | 10 | +2.54 | +2.29 | +0.35 | 0.15 | 1.04 (MCLAMP gate-source, driver low) |
+| ss | -500 V | 2 | -2.31 | -2.06 | -0.53 | 0.26 | 0.72 (MCLAMP gate-source, driver low) |
+| ss | -500 V | 10 | -2.21 | -2.00 | -0.52 | 0.26 | 0.71 (MCLAMP gate-source, driver low) |
+| ss | +2000 V | 2 | +7.95 | +7.65 | +0.73 | 0.10 | 1.54 (MCLAMP gate-source, driver low) |
+| ss | +2000 V | 10 | +7.46 | +7.20 | +0.47 | 0.06 | 1.51 (MCLAMP gate-source, driver low) |
+| ss | -2000 V | 2 | -6.38 | -6.11 | +1.67, aftermath | 0.27 | 1.68 (MCLAMP gate-source, driver low, aftermath) |
+| ss | -2000 V | 10 | -6.01 | -5.78 | +1.69, aftermath | 0.29 | 1.69 (MCLAMP gate-source, driver low, aftermath) |
+| ff | +500 V | 2 | +2.78 | +2.48 | +0.55 | 0.22 | 1.07 (MCLAMP gate-source, driver low) |
+| ff | +500 V | 10 | +2.66 | +2.38 | +0.45 | 0.19 | 1.05 (MCLAMP gate-source, driver low) |
+| ff | -500 V | 2 | -2.42 | -2.15 | +0.64, aftermath | 0.30 | 0.84 (MCLAMP gate-source, driver low) |
+| ff | -500 V | 10 | -2.32 | -2.08 | +0.63, aftermath | 0.30 | 0.83 (MCLAMP gate-source, driver high) |
+| ff | +2000 V | 2 | +8.03 | +7.73 | +0.70 | 0.09 | 1.47 (MCLAMP gate-source, driver low) |
+| ff | +2000 V | 10 | +7.55 | +7.26 | +0.53 | 0.07 | 1.44 (MCLAMP gate-source, driver low) |
+| ff | -2000 V | 2 | -6.45 | -6.17 | +1.96, aftermath | 0.32 | 1.96 (MCLAMP gate-source, driver low, aftermath) |
+| ff | -2000 V | 10 | -6.08 | -5.83 | +1.98, aftermath | 0.34 | 1.99 (MCLAMP gate-source, driver low, aftermath) |
+
+Within the discharge window every thin oxide stays within 1.65 V: the worst is `MCLAMP` gate to source, 1.54 V at ss, +2000 V, 2 ns. The worst ratio is 0.35, at tt and −250 V, and the weakest stress without the clamps at 500 V and above is 2.00 V (ss). After −2000 V with the driver input low, the aftermath window takes the gate node to +1.69 V (ss), +1.82 V (tt) and +1.99 V (ff), over the 1.65 V of `crossing_oxide`, so that row is open (`macro:spec:crossing_oxide`) and the stretch row is missed. The study `studies/aftermath` shows on the schematic that a PMOS of 1 µm from the gate node to `VDD` would hold it to 1.21 V; it is not part of the drawn receiver, because it changes the receiver and needs a design review first.
+
+Three tests compare the bench's figures with second estimates on the schematic of `tapline_rx_bare` at tt, 500 V of both polarities (`tests/test_crossing.py`):
+
+| Figure | Second estimate | Tolerance |
+| --- | --- | --- |
+| peak current of the human-body network into a short, 2 ns and 10 ns | 500 V over 1.5 kΩ, 333 mA; the rise against 2 ns and 10 ns | 15% (the capacitor loses about 9% of its charge during a 10 ns rise); 5% for the rise |
+| `VSSD` minus `VSSQ` peak | the link's DC drop at the simulated peak current plus that current through both buses | 10% |
+| receiver peak without clamps | that estimate plus the driver output's own offset from its ground at the moment the ground peaks (the V_A − V_B term) | 10% |
+
+Each comparison fails on a result of the opposite sign, and a factor of 2 lies outside each tolerance.
 
 ## Characterisation
 
@@ -367,8 +436,9 @@ The figures below come from `make block block-timing` and `signoff run` on the w
 | `lef/` | committed LEF abstracts, rebuilt in CI |
 | `lib/`, `verilog/`, `doc/datasheets/` | committed Liberty, Verilog models and datasheets, generated and rebuilt in CI |
 | `signoff/` | the sign-off configurations of the library (`tapline.toml`) and of the receiver and macros (`macro.toml`), their limits and the open items |
-| `benches/` | the receiver benches of `signoff/macro.toml` |
+| `benches/` | the receiver and crossing benches of `signoff/macro.toml` |
 | `tests/` | unit tests, and `tests/faults/` with the deliberate test bugs that signoff plants |
 | `studies/review/` | ngspice decks of the second design review |
 | `studies/receiver/` | ngspice decks that sized the receiver's Schmitt trigger |
+| `studies/aftermath/` | schematic runs of the crossing deck that try a diode from the receiver's gate node to `VDD` |
 | `doc/` | the design review table |
