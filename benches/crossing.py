@@ -107,14 +107,14 @@ def report(peaks, where):
                 ground = pick(CLAMPED, "ground", lambda found: found.ground)
                 current = pick(CLAMPED, "current", lambda found: found.current)
                 drop = pick(BARE, "driver drop", lambda found: found.driver)
-                bare = pick(BARE, "bare peak", lambda found: found.oxides[f"{RECEIVER_NMOS} gate-source"])
-                clamped = pick(CLAMPED, "clamped peak", lambda found: found.oxides[f"{RECEIVER_NMOS} gate-source"])
-                nmos = f"{RECEIVER_NMOS} gate-source"
+                gate_source = f"{RECEIVER_NMOS} gate-source"
+                bare = pick(BARE, "bare peak", lambda found: found.oxides[gate_source])
+                clamped = pick(CLAMPED, "clamped peak", lambda found: found.oxides[gate_source])
                 print(f"crossing: {where}, {polarity * level:+d} V, {rise_ns:g} ns rise: VSSD-VSSQ {ground[0]:+.3f} V "
                       f"({ground[1]}), current {current[0] * 1000:+.1f} mA ({current[1]}), driver output against "
-                      f"VSSD {drop[0]:+.3f} V ({drop[1]}); {nmos} without clamps {bare[0]:+.3f} V "
-                      f"({when(BARE, bare[1], nmos)}), with clamps {clamped[0]:+.3f} V "
-                      f"({when(CLAMPED, clamped[1], nmos)})", file=log)
+                      f"VSSD {drop[0]:+.3f} V ({drop[1]}); {gate_source} without clamps {bare[0]:+.3f} V "
+                      f"({when(BARE, bare[1], gate_source)}), with clamps {clamped[0]:+.3f} V "
+                      f"({when(CLAMPED, clamped[1], gate_source)})", file=log)
                 devices = sorted({quantity.split()[0] for quantity in peaks[Point(CLAMPED, rise_ns, DRIVER_STATES[0],
                                                                                   level, polarity)].oxides})
                 for device in devices:
@@ -128,7 +128,7 @@ def report(peaks, where):
 
 
 def write_table(peaks, path):
-    """Every signed peak, one row each, for the datasheet and for a second look."""
+    """Every signed peak, one row each, for scripts/crossing_table.py and for a second look."""
     with open(path, "w", newline="") as handle:
         table = csv.writer(handle)
         table.writerow(["cell", "rise_ns", "driver", "level_v", "quantity", "peak_v", "window"])

@@ -30,8 +30,9 @@ First review
      - The clamp gate is tied through its gate resistor to ``VSSD``, so the
        clamp conducts while the digital ground is above the quiet ground and
        never on a signal edge.
-     - ``plan:bench:rx_offset`` (clamp gate at least 0.1 V below threshold with
-       0.2 V of ground offset at ff), ``plan:spec:crossing_ratio``
+     - Row ``rx_input_current`` of bench ``rx_offset`` (0.2 V of ground
+       offset at every corner, −40 °C and 125 °C), and row ``crossing_ratio``
+       of the crossing bench, at most 0.35 (CI run of commit b04775a)
    * - R2
      - The kit's antenna-diode models carry about 2e5 Ω·µm² of series
        resistance, so a 10 µm square link is a 1.6 to 2.1 kΩ resistor and a
@@ -40,9 +41,11 @@ First review
      - The link is made of the kit's ESD diodes (``diodevss_2kv`` and
        ``diodevdd_2kv``, about 5.7 and 8.3 Ω), drawn with the ``esd`` PCell and
        signed off on the project's own extraction.
-     - ``plan:spec:crossing_link_drop`` (``VSSD`` minus ``VSSQ`` at 500 V
-       against the CDM dissertation, Section 2.5, Equation 2.1),
-       ``plan:bench:apd_link`` (drop at 1.33 A)
+     - ``tests/test_crossing.py`` compares the crossing deck's ``VSSD``
+       minus ``VSSQ`` peak at ±500 V with the kit link's DC drop at the peak
+       current plus the bus drops of the CDM dissertation, Section 2.5,
+       Equation 2.1 (schematic, tt). The drawn link waits:
+       ``plan:cell:tapline_apd_1``, ``plan:bench:apd_link`` (drop at 1.33 A)
    * - R3
      - A receiver is about 20 µm wide, so two do not fit a 48-site slice, and a
        slice wide enough for both leaves its middle more than 20 µm from a tie
@@ -60,7 +63,10 @@ First review
      - The digital domain has 100 pF and a rail clamp, the driver input is tied
        low and high in turn, magnitudes count, the bare receiver must see at
        least 1 V, and the source has a 2 ns and a 10 ns rise.
-     - ``plan:spec:crossing_stress``, ``plan:spec:crossing_ratio``
+     - Rows ``crossing_stress`` (without clamps at least 2.00 V at 500 V
+       and above) and ``crossing_ratio`` of the crossing bench, with the
+       driver input low and high and both rises, at tt, ss and ff (CI run of
+       commit b04775a)
    * - R5
      - The unit-step estimate counted two stages, so a correct step of about
        55 ps would be compared with about 110 ps.
@@ -157,8 +163,9 @@ its deck, and the deck name carries the corner.
        rerun of the crossing study gives a clamp gate-source peak of 1.43 V
        at +2000 V (``crossing_ss_plan``). Row ``crossing_oxide`` of the
        crossing bench in ``signoff/macro.toml`` probes every thin oxide of
-       the extracted receiver at tt, ss and ff. Within the discharge the
-       worst is 1.54 V (``MCLAMP`` gate to source, ss, +2000 V, 2 ns), but
+       the extracted receiver at tt, ss and ff. In the CI run of commit
+       b04775a the worst within the discharge is 1.54 V (``MCLAMP`` gate to
+       source, ss, +2000 V, 2 ns), but
        after a negative stress with the driver input low it reaches 1.99 V
        at ff (finding X1 below), so the row is open:
        ``macro:spec:crossing_oxide``.
@@ -503,8 +510,9 @@ the shared plan sized the fix, and its figures below come from a rerun of its
        ``crossing_ss_plan`` gives a clamped gate of 0.77 V and a clamp
        gate-source of 1.43 V at +2000 V. On the extracted receiver, with
        the bus resistances, the crossing bench gives a clamp gate-source of
-       1.54 V at ss, +2000 V, 2 ns, and a receiver gate of 0.74 V (row
-       ``crossing_oxide``, open for finding X1 only).
+       1.54 V at ss, +2000 V, 2 ns, and a receiver NMOS gate-source of
+       0.73 V (CI run of commit b04775a; row ``crossing_oxide``, open for
+       finding X1 only).
    * - V2
      - The clamp gate followed ``VSSD`` down to −0.84 V at ff, −250 V, so the
        with-clamp over without-clamp ratio stayed at 0.81 for any series
@@ -517,7 +525,8 @@ the shared plan sized the fix, and its figures below come from a rerun of its
        (0.504 V against 1.296 V). Row ``crossing_ratio`` of the crossing
        bench holds on the extracted receivers at every level, polarity,
        rise, driver state and corner, at most 0.35 (tt, −250 V), and the fault
-       ``clamp_gate_resistor_cut`` must break it.
+       ``clamp_gate_resistor_cut`` breaks it with 0.85 to 0.98 at positive
+       stress (CI run of commit b04775a).
    * - V3
      - Stepping the ground every 10 ps across both edges would have taken
        15,840 transients, 23 to 63 minutes on 8 cores, and the reverse-biased
@@ -573,9 +582,10 @@ It was found by a run, not by a reviewer, and the plan is not changed yet.
        100 pF to about 2 V through the driver's PMOS, and the bench's rail
        clamp, an ideal diode, conducts the other way only. Once ``VSSD``
        returns, the driver output and the receiver gate sit near 2 V with
-       the quiet domain unpowered: +1.99 V at ff, +1.82 V at tt and +1.69 V at ss on the extracted
-       receiver, every thin oxide on the gate node above 1.65 V. A 100 ns
-       window ends while the gate node is still below 0 V and misses it.
+       the quiet domain unpowered: +1.99 V at ff, +1.82 V at tt and
+       +1.69 V at ss on the extracted receiver (CI run of commit b04775a),
+       every thin oxide on the gate node above 1.65 V. A 100 ns window ends
+       while the gate node is still below 0 V and misses it.
      - high
      - Proposed, not built: a PMOS of 1 µm from the gate node to ``VDD``,
        gate and drain on ``VDD``, brings the worst oxide to 1.21 V at ff on

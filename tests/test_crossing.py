@@ -475,3 +475,25 @@ def test_the_table_refuses_a_missing_or_garbled_file(tmp_path):
     path.write_text("\n".join(line for line in path.read_text().splitlines() if ",high,2000," not in line))
     with pytest.raises(table.TableError, match="no .* at 2000 V"):
         table.table(tmp_path)
+
+
+def test_the_report_names_the_driver_state_and_window(capsys):
+    peaks = synthetic_peaks(clamped=lambda level, sign: sign * 0.3)
+    point = Point("tapline_rx_1", 2, "high", 2000, -1)
+    peaks[point] = CasePeaks(-6.0, -1.3, 0.6, {f"{RECEIVER_NMOS} gate-source": 1.9, "MCLAMP gate-drain": -1.95},
+                             frozenset({f"{RECEIVER_NMOS} gate-source", "MCLAMP gate-drain"}))
+    load_bench().report(peaks, "tt at 25 C")
+    log = capsys.readouterr().err
+    assert "tt at 25 C, -2000 V, 2 ns rise: VSSD-VSSQ -6.000 V (high)" in log
+    assert f"{RECEIVER_NMOS} gate-source without clamps -2.000 V (low), with clamps +1.900 V (high, aftermath)" in log
+    assert "MCLAMP   gate-drain -1.950 V (high, aftermath)" in log
+
+
+def test_the_table_reads_what_the_bench_writes(tmp_path):
+    bench = load_bench()
+    peaks = synthetic_peaks(clamped=lambda level, sign: sign * (0.25 if level == 2000 else 0.3))
+    for corner in ("tt", "ss", "ff"):
+        (tmp_path / corner).mkdir()
+        bench.write_table(peaks, tmp_path / corner / "crossing_peaks.csv")
+    lines = load_table().table(tmp_path)
+    assert "| ff | -2000 V | 10 | -3.00 | -2.00 | -0.25 | 0.12 | 1.00 (MCLAMP gate-drain, driver low) |" in lines

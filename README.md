@@ -196,9 +196,9 @@ The bench probes every extracted MOS finger of the receiver, gate to source, gat
 | `crossing_oxide` | largest peak across any thin oxide of `tapline_rx_1` | at most 1.65 V |
 | `crossing_stretch` | with-clamp `MN1` peak at 2000 V (stretch) | at most 1.5 V |
 
-The fault `clamp_gate_resistor_cut` (`tests/faults/clamp_gate_resistor_cut.patch`) removes `XRSENSE`, the `rhigh` from `VSSD` to the clamp gate, from the schematic and the drawing of `tapline_rx_1`. The cut cell still passes DRC and LVS (`signoff run signoff/macro.toml --only drc,lvs` on a patched scratch copy), and `crossing_ratio` must fail. In the fault run of the same `signoff run`, every point of positive stress was over 0.8 (0.85 to 0.98), and the row failed as the entry requires.
+The fault `clamp_gate_resistor_cut` (`tests/faults/clamp_gate_resistor_cut.patch`) removes `XRSENSE`, the `rhigh` from `VSSD` to the clamp gate, from the schematic and the drawing of `tapline_rx_1`. The cut cell still passes DRC and LVS (`signoff run signoff/macro.toml --only drc,lvs` on a patched scratch copy), and `crossing_ratio` must fail. In the fault run of the same CI run, every point of positive stress was over 0.8 (0.85 to 0.98) while negative stress stayed at 0.32 or less, and the row failed as the entry requires.
 
-The figures below come from `signoff run signoff/macro.toml` on the work tree of commit RUN_COMMIT (SIGNOFF OPEN, with `crossing_oxide` open), printed by `scripts/crossing_table.py`. Each figure is the worse of the two driver states, and the ratio is the worst of the two. The bench ran 64 decks at each corner, 113 s to 163 s of wall time a corner with a third of the 8 cores each, 225 s to 323 s of ngspice, and no deck longer than 13 s.
+The figures below come from `signoff run signoff/macro.toml` in the CI run of commit b04775a on a clean clone (SIGNOFF OPEN, with `crossing_oxide` open), printed by `scripts/crossing_table.py`. Each figure is the worse of the two driver states, and the ratio is the worst of the two. The bench ran 64 decks at each corner in 126 s to 154 s of wall time a corner, with a third of the 8 cores each (249 s to 306 s of ngspice), and no deck took longer than 12 s. Its fault run took 93 s to 96 s a corner, and the whole `macro` stage 354 s.
 
 | Corner | Stress | Rise (ns) | VSSD − VSSQ (V) | Without clamps (V) | With clamps (V) | Ratio | Worst thin oxide (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
