@@ -128,7 +128,7 @@ def test_a_diode_connected_schematic_device_has_no_gate_drain_oxide():
     assert ("0", "xrx.down_mid") in oxides.pairs
     deck = crossing_deck("tapline_rx_1", "cells.spice", "header.spice", "stdcell.spice", 2, "high", oxides,
                          levels=(500,), polarities=(1,))
-    assert "let xp500_3 = (v(xp500.xrx.gate))\n" in deck or "(v(xp500.xrx.gate))" in deck
+    assert "(v(xp500.xrx.gate))\n" in deck
     assert "(-v(xp500.xrx.down_mid))" in deck
     with pytest.raises(MeasureError, match="to itself"):
         crossing_deck("tapline_rx_1", "a", "b", "c", 2, "low", Oxides([("0", "0")], {0: {"M gate-source"}}))
