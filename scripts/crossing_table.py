@@ -2,14 +2,19 @@
 # Crossing peaks table
 import argparse
 import csv
+import math
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tapline.crossing import DRIVER_STATES, RECEIVER_NMOS, RISES_NS, ratio  # noqa: E402
+from tapline.receiver import MeasureError  # noqa: E402
+
 CORNERS = ("tt", "ss", "ff")
 LEVELS = (500, -500, 2000, -2000)
-RISES = ("2", "10")
-NMOS = "MN1 gate-source"
+RISES = tuple(f"{rise:g}" for rise in RISES_NS)
+NMOS = f"{RECEIVER_NMOS} gate-source"
 
 
 class TableError(Exception):
@@ -26,9 +31,15 @@ def read(folder, corner):
         for row in csv.DictReader(handle):
             try:
                 key = (row["cell"], row["rise_ns"], row["driver"], int(row["level_v"]), row["quantity"])
-                rows[key] = (float(row["peak_v"]), row["window"])
-            except (KeyError, ValueError) as error:
+                value = float(row["peak_v"])
+                window = row["window"]
+            except (KeyError, TypeError, ValueError) as error:
                 raise TableError(f"{path}: cannot read {row}: {error}") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}: the peak of {row} is not finite")
+            if key in rows:
+                raise TableError(f"{path}: {' '.join(map(str, key))} stands twice")
+            rows[key] = (value, window)
     if not rows:
         raise TableError(f"{path} holds no peaks")
     return rows
@@ -37,7 +48,7 @@ def read(folder, corner):
 def pick(rows, cell, rise, level, quantity):
     """The worst of both driver states, with the state that set it."""
     found = []
-    for driver in ("low", "high"):
+    for driver in DRIVER_STATES:
         key = (cell, rise, driver, level, quantity)
         if key not in rows:
             raise TableError(f"no {quantity} of {cell} at {level} V, {rise} ns, driver input {driver}")
@@ -57,11 +68,18 @@ def table(folder):
                 ground = pick(rows, "tapline_rx_1", rise, level, "VSSD-VSSQ")
                 bare = pick(rows, "tapline_rx_bare", rise, level, NMOS)
                 clamped = pick(rows, "tapline_rx_1", rise, level, NMOS)
-                ratios = [abs(rows[("tapline_rx_1", rise, driver, level, NMOS)][0]) /
-                          abs(rows[("tapline_rx_bare", rise, driver, level, NMOS)][0]) for driver in ("low", "high")]
+                where = f"{corner}, {level:+d} V, {rise} ns"
+                try:
+                    ratios = [ratio(rows[("tapline_rx_1", rise, driver, level, NMOS)][0],
+                                    rows[("tapline_rx_bare", rise, driver, level, NMOS)][0], where)
+                              for driver in DRIVER_STATES]
+                except MeasureError as error:
+                    raise TableError(str(error)) from None
                 oxides = [(abs(value), quantity, driver, window)
                           for (cell, at_rise, driver, at_level, quantity), (value, window) in rows.items()
                           if cell == "tapline_rx_1" and at_rise == rise and at_level == level and window]
+                if not oxides:
+                    raise TableError(f"{where}: no oxide peak of tapline_rx_1")
                 oxide = max(oxides)
                 late = ", aftermath" if oxide[3] == "aftermath" else ""
                 lines.append(f"| {corner} | {level:+d} V | {rise} | {ground[0]:+.2f} | {bare[0]:+.2f} | "

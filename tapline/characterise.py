@@ -330,6 +330,12 @@ def leakage_deck(cell, corner, netlist, states):
 
 # Runs
 
+def schematic_spice(text):
+    """A CDL netlist with its MOS lines as instances of the kit's model subcircuits, as ngspice needs."""
+    text = re.sub(r"^M", "XM", text, flags=re.MULTILINE)
+    return re.sub(r"^\*\.PININFO.*$", "", text, flags=re.MULTILINE)
+
+
 def prepare_run(folder, deck):
     """An empty run folder with the deck and the kit's .spiceinit, and the environment for ngspice."""
     folder = Path(folder)

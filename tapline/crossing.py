@@ -459,6 +459,18 @@ def ratio(clamped, bare, where):
 
 # Second estimates
 
+def kit_models(corner):
+    """Model lines of one corner, as signoff's header gives them, with the kit's diodes for the link."""
+    return "\n".join([
+        f"* {corner.name}",
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".lib cornerRES.lib res_{corner.res}",
+        f".lib cornerCAP.lib cap_{corner.cap}",
+        f".lib cornerDIO.lib dio_{corner.process}",
+        f".temp {corner.temp:g}",
+        ""])
+
+
 def short_deck(header, rise_ns, charge, stop_ns=DISCHARGE_NS):
     """The human-body network alone, discharged into a short, for its peak current and rise."""
     return "\n".join([
@@ -510,9 +522,3 @@ def disagreement(simulated, estimate, tolerance, what):
         return (f"{what}: simulated {simulated:+.4g} against an estimate of {estimate:+.4g}, "
                 f"{error * 100:.1f}% apart, more than {tolerance * 100:g}%")
     return None
-
-
-def schematic_spice(text):
-    """A CDL netlist with its MOS lines as instances of the kit's model subcircuits, as ngspice needs."""
-    text = re.sub(r"^M", "XM", text, flags=re.MULTILINE)
-    return re.sub(r"^\*\.PININFO.*$", "", text, flags=re.MULTILINE)

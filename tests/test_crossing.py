@@ -12,11 +12,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tapline.characterise import run_deck  # noqa: E402
+from tapline.characterise import read_corners, run_deck, schematic_spice  # noqa: E402
 from tapline.crossing import (DRIVER_STATES, END_OF_PEAKS, FIXED_PROBES, LEVELS_V, POLARITIES,  # noqa: E402
-                              RECEIVER_NMOS, RISES_NS, WINDOWS, CasePeaks, Oxides, Point, bus_drop, case_name,
-                              case_peaks, crossing_deck, disagreement, hbm_rise_ns, inductance_uh, link_deck, match_roles,
-                              ratio, read_devices, read_peaks, receiver_nodes, schematic_spice, short_deck, signed_peak, worst)
+                              RECEIVER_NMOS, RISES_NS, WINDOWS, CasePeaks, Device, Oxides, Point, bus_drop, case_name,
+                              case_peaks, crossing_deck, disagreement, hbm_rise_ns, inductance_uh, kit_models,
+                              link_deck, match_roles, ratio, read_devices, read_peaks, receiver_nodes, short_deck,
+                              signed_peak, worst)
 from tapline.receiver import MeasureError, Waveforms, at, crossings  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -91,16 +92,28 @@ def test_a_garbled_netlist_fails(text, message):
         read_devices(text, "cell", "case")
 
 
+@pytest.mark.parametrize("ports", ["A Y VDD VSS", "A Y VDD VSS VSSD EXTRA", "A Y VDD VSSQ VSSD"])
+def test_a_receiver_with_other_ports_fails(ports):
+    text = f".subckt tapline_rx_1 {ports}\nM1 Y A VSS VSS sg13_lv_nmos\n.ends\n"
+    with pytest.raises(MeasureError, match="has ports"):
+        receiver_nodes(text, "tapline_rx_1", "case")
+
+
+def test_the_receiver_is_wired_in_the_order_of_its_ports():
+    nodes = receiver_nodes(".subckt tapline_rx_1 VSSD A VSS Y VDD\n.ends\n", "tapline_rx_1", "case")
+    assert list(nodes.values()) == ["vssd_pin", "a", "0", "y", "0"]
+
+
 def test_an_extracted_device_without_a_schematic_twin_fails():
     schematic = read_devices(SCHEMATIC.read_text(), "tapline_rx_1", "schematic")
     extracted = read_devices(EXTRACTED.read_text(), "tapline_rx_1", "case")
-    stray = extracted + [extracted[0].__class__("X99", "sg13_lv_nmos", "gate", "mid", "vss__1", "vss__2")]
+    stray = extracted + [Device("X99", "sg13_lv_nmos", "gate", "mid", "vss__1", "vss__2")]
     with pytest.raises(MeasureError, match="X99 .* matches no schematic device"):
         match_roles(stray, schematic, "case")
     with pytest.raises(MeasureError, match="MN1 have no extracted finger"):
         match_roles([device for device in extracted if device.name != "X34"], schematic, "case")
-    twin = schematic + [schematic[0].__class__("MTWIN", *[getattr(schematic[0], name) for name in
-                                                         ("model", "drain", "gate", "source", "bulk")])]
+    first = schematic[0]
+    twin = schematic + [Device("MTWIN", first.model, first.drain, first.gate, first.source, first.bulk)]
     with pytest.raises(MeasureError, match="cannot be told apart"):
         match_roles(extracted, twin, "case")
 
@@ -286,6 +299,44 @@ def test_an_oxide_just_past_its_bound_is_printed_past_it(polarity, step, over):
     assert max(values) == pytest.approx(bound + step)
 
 
+@pytest.mark.parametrize("polarity", POLARITIES)
+@pytest.mark.parametrize("step, under", [(-0.001, True), (0.001, False)])
+def test_a_stress_just_short_of_its_bound_is_printed_short_of_it(polarity, step, under):
+    bound = limit("crossing_stress", "min")
+    print(f"bare peak {polarity * (bound + step):+.3f} V at 500 V against the bound {bound} V")
+
+    # Only levels from 500 V count, so a weak 250 V stress is left out
+    def bare(level, sign):
+        if level == 250:
+            return sign * 0.2
+        return sign * (bound + step if (level, sign) == (500, polarity) else 2.0)
+    values = figure_values(load_bench().figures(synthetic_peaks(clamped=lambda level, sign: sign * 0.1, bare=bare)),
+                           "bare_peak_stress")
+    assert len(values) == 24
+    assert (min(values) < bound) == under
+    assert min(values) == pytest.approx(bound + step)
+
+
+@pytest.mark.parametrize("polarity", POLARITIES)
+@pytest.mark.parametrize("step, over", [(0.001, True), (-0.001, False)])
+def test_a_stretch_peak_just_past_its_bound_is_printed_past_it(polarity, step, over):
+    bound = limit("crossing_stretch", "max")
+    peaks = synthetic_peaks(clamped=lambda level, sign: sign * (bound + step if (level, sign) == (2000, polarity) else
+                                                                0.3), bare=lambda level, sign: sign * 8.0)
+    values = figure_values(load_bench().figures(peaks), "clamp_peak_2000")
+    assert (max(values) > bound) == over
+    assert max(values) == pytest.approx(bound + step)
+
+
+@pytest.mark.parametrize("step, below", [(0.0005, True), (-0.0005, False)])
+def test_a_clamped_peak_just_above_the_bare_one_is_printed_below_zero(step, below):
+    bound = limit("crossing_lower", "min")
+    peaks = synthetic_peaks(clamped=lambda level, sign: sign * (2.0 + step if level == 1000 else 0.3))
+    values = figure_values(load_bench().figures(peaks), "clamp_below_bare")
+    assert (min(values) < bound) == below
+    assert min(values) == pytest.approx(-step)
+
+
 def test_the_worst_oxide_may_be_the_receiver_nmos():
     peaks = synthetic_peaks(clamped=lambda level, sign: sign * 1.7, oxide=lambda level, sign: sign * 1.0)
     assert max(figure_values(load_bench().figures(peaks), "oxide_peak")) == pytest.approx(1.7)
@@ -310,15 +361,9 @@ def test_a_bench_outside_signoff_fails(monkeypatch):
 # Second estimates, on the schematic at tt
 
 def kit_header(folder):
+    """The kit's models at the typical corner of signoff/macro.limits.toml."""
     path = folder / "header.spice"
-    path.write_text("\n".join([
-        "* tt",
-        ".lib cornerMOSlv.lib mos_tt",
-        ".lib cornerRES.lib res_typ",
-        ".lib cornerCAP.lib cap_typ",
-        ".lib cornerDIO.lib dio_tt",
-        ".temp 25",
-        ""]))
+    path.write_text(kit_models(read_corners(ROOT / "signoff" / "macro.limits.toml")["tt"]))
     return path
 
 
@@ -467,6 +512,21 @@ def test_the_table_refuses_a_missing_or_garbled_file(tmp_path):
     path = tmp_path / "ss" / "crossing_peaks.csv"
     path.write_text(path.read_text().replace(",-2000,VSSD-VSSQ,0.5", ",-2000,VSSD-VSSQ,half", 1))
     with pytest.raises(table.TableError, match="cannot read"):
+        table.table(tmp_path)
+    write_peaks(tmp_path, "ss")
+    path.write_text(path.read_text().replace(",-2000,VSSD-VSSQ,0.5", ",-2000,VSSD-VSSQ,nan", 1))
+    with pytest.raises(table.TableError, match="not finite"):
+        table.table(tmp_path)
+    write_peaks(tmp_path, "ss")
+    path.write_text(path.read_text() + path.read_text().splitlines()[1] + "\n")
+    with pytest.raises(table.TableError, match="stands twice"):
+        table.table(tmp_path)
+    write_peaks(tmp_path, "ss", lambda cell, rise, driver, level, quantity: 0.0 if cell == "tapline_rx_bare" else 0.5)
+    with pytest.raises(table.TableError, match="saw no stress"):
+        table.table(tmp_path)
+    write_peaks(tmp_path, "ss")
+    path.write_text(path.read_text().replace(",discharge", ","))
+    with pytest.raises(table.TableError, match="no oxide peak"):
         table.table(tmp_path)
     path.write_text("cell,rise_ns,driver,level_v,quantity,peak_v,window\n")
     with pytest.raises(table.TableError, match="holds no peaks"):

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from tapline import liberty  # noqa: E402
-from tapline.characterise import read_corners  # noqa: E402
+from tapline.characterise import read_corners, schematic_spice  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 SCHEMATIC = ROOT / "cells" / "tapline_dly_1" / "tapline_dly_1.cdl"
@@ -23,11 +23,8 @@ EPSILON_0 = 8.854e-12
 
 def schematic_netlist(folder, schematic=SCHEMATIC):
     """The CDL with its MOS lines as instances of the kit's model subcircuits, as ngspice needs."""
-    text = schematic.read_text()
-    text = re.sub(r"^M", "XM", text, flags=re.MULTILINE)
-    text = re.sub(r"^\*\.PININFO.*$", "", text, flags=re.MULTILINE)
     path = folder / f"{schematic.stem}.cir"
-    path.write_text(text)
+    path.write_text(schematic_spice(schematic.read_text()))
     return path
 
 

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tapline.characterise import CharacteriseError, Corner, read_cell, read_corners  # noqa: E402
+from tapline.characterise import CharacteriseError, Corner, read_cell, read_corners, schematic_spice  # noqa: E402
 from tapline.receiver import Waveforms  # noqa: E402
 from tapline.receiver_figures import (RAMP_NS, read_figures, receiver_corners,  # noqa: E402
                                       receiver_deck, receiver_figures, thresholds, write_figures)
@@ -243,10 +243,8 @@ def test_receiver_corners_agree_with_the_locked_ones(tmp_path):
 
 def schematic_netlist(folder):
     """The CDL with its MOS lines as instances of the kit's model subcircuits, as ngspice needs."""
-    text = re.sub(r"^M", "XM", SCHEMATIC.read_text(), flags=re.MULTILINE)
-    text = re.sub(r"^\*\.PININFO.*$", "", text, flags=re.MULTILINE)
     path = folder / "tapline_rx_1.cir"
-    path.write_text(text)
+    path.write_text(schematic_spice(SCHEMATIC.read_text()))
     return path
 
 

@@ -7,9 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from tapline.characterise import KIT, read_corners, run_deck  # noqa: E402
-from tapline.crossing import (FIXED_PROBES, Oxides, case_name, case_peaks, crossing_deck, match_roles,  # noqa: E402
-                              read_devices, read_peaks, receiver_nodes, schematic_spice)
+from tapline.characterise import KIT, read_corners, run_deck, schematic_spice  # noqa: E402
+from tapline.crossing import (FIXED_PROBES, Oxides, case_name, case_peaks, crossing_deck, kit_models,  # noqa: E402
+                              match_roles, read_devices, read_peaks, receiver_nodes)
 
 HERE = Path(__file__).resolve().parent
 CELL = "tapline_rx_1"
@@ -30,15 +30,7 @@ DRIVERS = ("low", "high")
 def header(folder, corner, width):
     """Kit models of one corner, as signoff writes them, and the diode's width."""
     path = folder / "header.spice"
-    path.write_text("\n".join([
-        f"* {corner.name}",
-        f".lib cornerMOSlv.lib mos_{corner.process}",
-        f".lib cornerRES.lib res_{corner.res}",
-        f".lib cornerCAP.lib cap_{corner.cap}",
-        f".lib cornerDIO.lib dio_{corner.process}",
-        f".temp {corner.temp:g}",
-        f".param diode_width={width or '1u'}",
-        ""]))
+    path.write_text(kit_models(corner) + f".param diode_width={width or '1u'}\n")
     return path
 
 
