@@ -12,7 +12,7 @@ KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
 # Cells and how they are made
 GENERATED := tapline_dly_1
-DRAWN := tapline_tap_1 tapline_mux4_1 tapline_sdff_1 tapline_rx_1
+DRAWN := tapline_tap_1 tapline_mux4_1 tapline_mux2_1 tapline_sdff_1 tapline_rx_1
 CELLS := $(GENERATED) $(DRAWN)
 
 # Study variants, drawn by another cell's script and signed off in signoff/macro.toml only
@@ -22,11 +22,13 @@ VARIANTS := tapline_rx_bare
 PINS_tapline_dly_1 := A:input T:output VDD VSS Y:output
 PINS_tapline_tap_1 := VDD VSS
 PINS_tapline_mux4_1 := D0:input D1:input D2:input D3:input S0:input S1:input VDD VSS Y:output
+PINS_tapline_mux2_1 := D0:input D1:input S:input VDD VSS Y:output
 PINS_tapline_sdff_1 := CK:input D:input Q:output VDD VSS
 PINS_tapline_rx_1 := A:input Y:output VDD VSS VSSD:bias
 CLASS_tapline_dly_1 := CORE
 CLASS_tapline_tap_1 := CORE WELLTAP
 CLASS_tapline_mux4_1 := CORE
+CLASS_tapline_mux2_1 := CORE
 CLASS_tapline_sdff_1 := CORE
 CLASS_tapline_rx_1 := BLOCK
 

@@ -595,3 +595,61 @@ It was found by a run, not by a reviewer, and the plan is not changed yet.
        ``crossing_oxide``, open as ``macro:spec:crossing_oxide``.
        ``tests/test_crossing.py`` checks that a later peak counts where it is
        worse and that a run whose discharge has not ended fails.
+
+Selector review
+---------------
+
+The first drawn ``tapline_mux4_1`` put its output NAND4 in one stack with
+``N0`` next to ``Y``. A review of the plan's revision worked a line of leaves
+and the multiplexer through at tt and ss on its own decks (the shared
+Selector balance study). The findings changed the plan (the Tapline
+architecture, Central leaves, Remaining leaves and Signal flow), and the
+library's rows in ``signoff/tapline.spec.toml`` now hold each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In a NAND4 drawn as one stack the input next to ``Y`` is the fastest,
+       because the nodes below it are already discharged. The landed cell's
+       tt Liberty gave ``D0`` to ``Y`` 7 to 14 ps faster rising and 17 to
+       20 ps faster falling than ``D1`` to ``D3`` (60 ps, 4 fF), and a line of
+       eight extracted ``tapline_dly_1`` stepped by 90, 80, 72 and 80 ps at
+       tt.
+     - high
+     - The NAND4's pull-down is four stacks in rotated order, each input once
+       at every stack position, and the 2:1's output NAND2 two stacks in
+       opposite order.
+     - Rows ``mux4_input_spread``, ``mux2_input_spread``,
+       ``line_step_spread`` and ``line_step_least`` (benches ``selector`` and
+       ``line``), and the fault ``mux4_single_stack``. Figures in the README,
+       Library rows.
+   * - S2
+     - A contact needs Cnt.a + 2 × Cnt.c = 0.30 µm of Activ, so a stack of
+       0.24 µm cannot hold its ``Y`` and ``VSS`` contacts without widened
+       ends.
+     - high
+     - Every stack is at least 0.30 µm. The cell uses 0.30 µm stacks, which
+       the rerun study gives a spread of 0.3 / 0.2 ps at tt and
+       1.1 / 0.2 ps at ss on the schematic.
+     - The stick drawer refuses an NMOS run narrower than 0.30 µm
+       (``tests/test_stick.py``), and the kit's DRC passes on the drawn cell
+       (``drc`` in ``signoff/tapline.toml``).
+   * - S3
+     - With rotated stacks on the schematic, 0.5 fF more on ``N0`` alone
+       slowed ``D0`` by 3.7 / 2.6 ps at tt, and data edges one unit stage
+       apart raised the falling spread to 1.35 ps at tt.
+     - high
+     - The rows bound the spread as a fraction of the mean delay (at most
+       0.03), their bench toggles the other data inputs one unit stage
+       apart, and the NAND4 sits between mirrored NAND3 pairs.
+     - The ``selector`` bench and its unit tests
+       (``tests/test_selector.py``). The drawn cell's ``N`` nets still differ
+       by up to 2 fF of wiring, because each crosses the cell on its own
+       Metal1 level; see the README, Library rows.

@@ -30,15 +30,29 @@ P_ACTIV = (2060, 3050)
 GATE_LENGTH = 130
 ENDCAP = 180
 CUT = 160
+CUT_ENCLOSURE = 70
 PAD_SIDE = 50
 POLY_PAD = 300
 POLY_SPACE = 180
 CHANNEL_POLY = (1685, 1815)
 POLY_WIRE = 130
 
+# Pads one slot apart at levels closer than this would meet corner to corner within Gat.b
+DIAGONAL_REACH = POLY_PAD + 150
+
+# A narrow NMOS run spans part of the NMOS band and holds its contacts on the levels that fit.
+# Gates may run on to poly contacts on levels that clear their Activ by Gat.d, below it and, where no
+# PMOS is drawn, above the channel, so a net can reach its gates from both sides of another net's wire.
+NARROW_MINIMUM = CUT + 2 * CUT_ENCLOSURE
+POLY_TO_ACTIV = 70
+
 # A static poly lane under the VDD rail, kept Gat.b from the gate end caps and Gat.d from the
 # Activ strip that a kit cell in the row above draws under the rail
 LANE = (3410, 3540)
+
+# A second static poly lane under narrow NMOS runs whose gates end high enough, reached from the
+# break columns at its ends only, because a poly pad beside such a run would come within Gat.d of its Activ
+UNDER = (310, 440)
 
 PIN = (260, 350)
 
@@ -56,10 +70,11 @@ class Gate:
 
 @dataclass(frozen=True)
 class Diffusion:
-    p: str
-    n: str
+    p: str              # None where the column has no PMOS
+    n: str              # None where the column has no NMOS
     p_contact: bool = True
     n_contact: bool = True
+    n_activ: tuple = N_ACTIV    # NMOS Activ bottom and top, in nm
 
 
 @dataclass(frozen=True)
@@ -71,18 +86,37 @@ def slot_x(k):
     return FIRST_SLOT + k * SLOT
 
 
-def contact_level(net, kind):
+def fits(level, low, high):
+    """Whether a contact on a Metal1 level lies inside Activ from low to high with its enclosure."""
+    y = LEVEL_Y[level]
+    return y - CUT // 2 - CUT_ENCLOSURE >= low and y + CUT // 2 + CUT_ENCLOSURE <= high
+
+
+def n_levels(span=N_ACTIV):
+    """NMOS levels whose contacts fit an Activ from span[0] to span[1], lowest first."""
+    return [level for level in ("nb", "M", "A") if fits(level, *span)]
+
+
+def contact_level(net, kind, span=N_ACTIV):
     if kind == "p":
         return LEVELS.index("F") if net == "VDD" else LEVELS.index("E")
-    return LEVELS.index("M") if net == "VSS" else LEVELS.index("A")
+    levels = n_levels(span)
+    if not levels:
+        raise StickError(f"an NMOS from {span[0]} to {span[1]} nm holds no contact")
+    if net == "VSS":
+        return LEVELS.index(levels[0])
+    return LEVELS.index("A" if "A" in levels else levels[-1])
 
 
 # Levels inside each Activ where a signal contact may sit when the router chooses
 CONTACT_CHOICES = {"n": ("M", "A"), "p": ("E", "G", "F")}
 
 
-def contact_choices(kind):
-    return [LEVELS.index(name) for name in CONTACT_CHOICES[kind]]
+def contact_choices(kind, span=N_ACTIV):
+    names = CONTACT_CHOICES[kind]
+    if kind == "n":
+        names = [name for name in names if name in n_levels(span)]
+    return [LEVELS.index(name) for name in names]
 
 
 def check_rules(rules):
@@ -125,6 +159,24 @@ def check_rules(rules):
         problems.append("poly pads of one net are joined only when closer than Gat.b")
     if SLOT - POLY_PAD // 2 - GATE_LENGTH // 2 < nm("Gat.b"):
         problems.append("a poly pad comes within Gat.b of the gate one slot over")
+    if CUT_ENCLOSURE < nm("Cnt.c"):
+        problems.append("Activ encloses contacts by less than Cnt.c")
+    if POLY_TO_ACTIV < nm("Gat.d"):
+        problems.append("pillar poly pads are kept less than Gat.d from Activ")
+    if "A" not in n_levels((N_ACTIV[1] - NARROW_MINIMUM, N_ACTIV[1])):
+        problems.append("the narrowest NMOS holds no contact on level A")
+    if SLOT - CUT // 2 - CUT_ENCLOSURE - POLY_PAD // 2 < POLY_TO_ACTIV:
+        problems.append("a pillar poly pad comes within Gat.d of the PMOS one slot over")
+    if SLOT - CUT // 2 - CUT_ENCLOSURE - CUT // 2 < nm("Cnt.e"):
+        problems.append("a pillar poly contact comes within Cnt.e of the PMOS one slot over")
+    for lower, upper in zip(ys, ys[1:]):
+        across, up = SLOT - POLY_PAD, upper - lower - POLY_PAD
+        if upper - lower >= DIAGONAL_REACH and across > 0 and up > 0 and across ** 2 + up ** 2 < nm("Gat.b") ** 2:
+            problems.append(f"poly pads at {lower} and {upper} nm one slot apart come within Gat.b")
+    if LEVEL_Y["nb"] - POLY_PAD // 2 - UNDER[1] < 0:
+        problems.append("the under lane overlaps the poly pads of the lowest level")
+    if UNDER[1] - UNDER[0] < nm("Gat.a") or UNDER[0] - row.PSD_RAIL_HALF_HEIGHT < POLY_TO_ACTIV:
+        problems.append("the under lane is narrower than Gat.a or too close to the rail's pSD")
     if problems:
         raise StickError("; ".join(problems))
 
@@ -178,13 +230,12 @@ def drawn_devices(columns, labels=None):
     for k, column in enumerate(columns):
         if not isinstance(column, Gate):
             continue
-        if k == 0 or k == len(columns) - 1:
-            raise StickError(f"gate {column.net} in column {k} has no diffusion on both sides")
-        left, right = columns[k - 1], columns[k + 1]
-        if not isinstance(left, Diffusion) or not isinstance(right, Diffusion):
-            raise StickError(f"gate {column.net} in column {k} needs diffusion columns on both sides")
-        devices.append(("p", name(column.net), frozenset((name(left.p), name(right.p))), P_ACTIV[1] - P_ACTIV[0]))
-        devices.append(("n", name(column.net), frozenset((name(left.n), name(right.n))), N_ACTIV[1] - N_ACTIV[0]))
+        left, right = gate_sides(columns, k)
+        if has_pmos(columns, k):
+            devices.append(("p", name(column.net), frozenset((name(left.p), name(right.p))), P_ACTIV[1] - P_ACTIV[0]))
+        if has_nmos(columns, k):
+            bottom, top = gate_span(columns, k)
+            devices.append(("n", name(column.net), frozenset((name(left.n), name(right.n))), top - bottom))
     return devices
 
 
@@ -198,17 +249,159 @@ def check_schematic(columns, cdl, cell, labels=None):
                          f"missing {sorted(missing.elements(), key=str)}, extra {sorted(extra.elements(), key=str)}")
 
 
+# Column facts
+
+def gate_sides(columns, k):
+    if k == 0 or k == len(columns) - 1:
+        raise StickError(f"gate {columns[k].net} in column {k} has no diffusion on both sides")
+    left, right = columns[k - 1], columns[k + 1]
+    if not isinstance(left, Diffusion) or not isinstance(right, Diffusion):
+        raise StickError(f"gate {columns[k].net} in column {k} needs diffusion columns on both sides")
+    return left, right
+
+
+def gate_span(columns, k):
+    left, right = gate_sides(columns, k)
+    if left.n_activ != right.n_activ:
+        raise StickError(f"gate {columns[k].net} in column {k} sits between NMOS spans {left.n_activ} and {right.n_activ}")
+    return left.n_activ
+
+
+def has_pmos(columns, k):
+    left, right = gate_sides(columns, k)
+    return left.p is not None and right.p is not None
+
+
+def has_nmos(columns, k):
+    left, right = gate_sides(columns, k)
+    return left.n is not None and right.n is not None
+
+
+def runs(columns, present):
+    """Maximal runs of columns for which present(k) holds, as (first, final)."""
+    found = []
+    start = None
+    for k in range(len(columns) + 1):
+        if k < len(columns) and present(k):
+            if start is None:
+                start = k
+        elif start is not None:
+            found.append((start, k - 1))
+            start = None
+    return found
+
+
+def side_runs(columns, side):
+    """Activ runs of one side, "n" or "p": diffusion columns that carry it and gates over it on both sides."""
+    over = has_nmos if side == "n" else has_pmos
+
+    def present(k):
+        column = columns[k]
+        if isinstance(column, Diffusion):
+            return getattr(column, side) is not None
+        return isinstance(column, Gate) and over(columns, k)
+    return runs(columns, present)
+
+
+def n_runs(columns):
+    return side_runs(columns, "n")
+
+
+def p_runs(columns):
+    return side_runs(columns, "p")
+
+
+def check_columns(columns):
+    """Refuse Activ runs that do not start and end on diffusion, or that change their NMOS width."""
+    for kind, found in (("NMOS", n_runs(columns)), ("PMOS", p_runs(columns))):
+        for first, final in found:
+            if not isinstance(columns[first], Diffusion) or not isinstance(columns[final], Diffusion):
+                raise StickError(f"{kind} diffusion from column {first} to {final} must start and end on diffusion columns")
+            if first == final:
+                raise StickError(f"{kind} diffusion in column {first} belongs to no {kind} gate")
+    for first, final in n_runs(columns):
+        spans = {columns[k].n_activ for k in range(first, final + 1) if isinstance(columns[k], Diffusion)}
+        if len(spans) > 1:
+            raise StickError(f"NMOS from column {first} to {final} mixes spans {sorted(spans)}")
+        bottom, top = spans.pop()
+        if bottom < N_ACTIV[0] or top > N_ACTIV[1] or top - bottom < NARROW_MINIMUM:
+            raise StickError(f"NMOS from column {first} to {final} spans {bottom} to {top} nm, outside the band "
+                             f"{N_ACTIV[0]} to {N_ACTIV[1]} nm or narrower than {NARROW_MINIMUM} nm")
+        contact_level("VSS", "n", (bottom, top))
+    for k, column in enumerate(columns):
+        if isinstance(column, Gate):
+            if not has_nmos(columns, k) and not has_pmos(columns, k):
+                raise StickError(f"gate {column.net} in column {k} is over no diffusion")
+            if has_nmos(columns, k):
+                gate_span(columns, k)
+
+
+def pillar_levels(columns, k):
+    """Levels where poly in column k may take a contact off the channel: every level in a break, and for a
+    gate, those below its NMOS that clear the Activ and those over a missing PMOS."""
+    column = columns[k]
+    if isinstance(column, Break):
+        return [level for level in range(len(LEVELS)) if level != CHANNEL]
+    if not isinstance(column, Gate):
+        return []
+    bottom, top = gate_span(columns, k) if has_nmos(columns, k) else (CHANNEL_POLY[0], CHANNEL_POLY[0])
+    clearance = POLY_PAD // 2 + POLY_TO_ACTIV
+    levels = [LEVELS.index(name) for name in ("nb", "M", "A")
+              if LEVEL_Y[name] + clearance <= bottom or LEVEL_Y[name] - clearance >= top]
+    if not has_pmos(columns, k):
+        levels += [LEVELS.index(name) for name in ("E", "G", "F")]
+    return levels
+
+
+def under_columns(columns):
+    """Columns that the under lane may cross: narrow NMOS runs whose gates end at least Gat.b above it with
+    no pillar below, and the break columns on either side of them."""
+    found = set()
+    for first, final in n_runs(columns):
+        bottom = columns[first].n_activ[0]
+        gates = [k for k in range(first, final + 1) if isinstance(columns[k], Gate) and has_nmos(columns, k)]
+        if bottom - ENDCAP - POLY_SPACE < UNDER[1]:
+            continue
+        if any(level < CHANNEL and LEVEL_Y[LEVELS[level]] < bottom for k in gates for level in pillar_levels(columns, k)):
+            continue
+        found.update(range(first, final + 1))
+        for start, step in ((first - 1, -1), (final + 1, 1)):
+            k = start
+            while 0 <= k < len(columns) and isinstance(columns[k], Break):
+                found.add(k)
+                k += step
+    return found
+
+
+@dataclass(frozen=True)
+class Facts:
+    """Per-column figures that routing asks for often."""
+    pillars: dict        # column -> levels of its poly pillar
+    n_choices: dict      # column -> NMOS contact levels
+    under: frozenset = frozenset()    # columns the under lane may cross
+
+
+def column_facts(columns):
+    check_columns(columns)
+    pillars = {k: tuple(pillar_levels(columns, k)) for k in range(len(columns))}
+    n_choices = {k: tuple(contact_choices("n", column.n_activ)) if column.n is not None else ()
+                 for k, column in enumerate(columns) if isinstance(column, Diffusion)}
+    return Facts(pillars, n_choices, frozenset(under_columns(columns)))
+
+
 # Routing graph
 
-def nodes_of(columns):
-    """Every routing node: Metal1 at each level, channel poly, break poly and the lane."""
+def nodes_of(columns, facts=None):
+    """Every routing node: Metal1 at each level, channel poly, pillar poly and the lane."""
+    facts = facts or column_facts(columns)
     found = []
     for k, column in enumerate(columns):
         found += [("m", k, level) for level in range(len(LEVELS))]
         found.append(("c", k))
         found.append(("t", k))
-        if isinstance(column, Break):
-            found += [("v", k, level) for level in range(len(LEVELS)) if level != CHANNEL]
+        found += [("v", k, level) for level in facts.pillars[k]]
+        if k in facts.under:
+            found.append(("u", k))
     return found
 
 
@@ -216,21 +409,33 @@ def poly_chain(k, level):
     return ("c", k) if level == CHANNEL else ("v", k, level)
 
 
-def neighbours(columns, node, contacts=frozenset()):
+def pillar_steps(levels, level):
+    """The pillar levels next to level, below and above, with the channel among them."""
+    chain = sorted(set(levels) | {CHANNEL})
+    position = chain.index(level)
+    return [chain[index] for index in (position - 1, position + 1) if 0 <= index < len(chain)]
+
+
+def neighbours(columns, node, contacts=frozenset(), facts=None):
     """(node, kind) pairs one step away; kind is metal, poly, lane, via or contact.
 
     contacts holds the diffusion nodes ("d", column, side) whose contact level the router chooses.
     """
+    facts = facts or column_facts(columns)
     count = len(columns)
     kind = node[0]
     k = node[1]
     found = []
+
+    def choices(side):
+        return facts.n_choices[k] if side == "n" else contact_choices("p")
+
     if kind == "d":
-        return [(("m", k, level), "contact") for level in contact_choices(node[2])]
+        return [(("m", k, level), "contact") for level in choices(node[2])]
     if kind == "m":
         level = node[2]
         for side in ("n", "p"):
-            if ("d", k, side) in contacts and level in contact_choices(side):
+            if ("d", k, side) in contacts and level in choices(side):
                 found.append((("d", k, side), "contact"))
         for step in (-1, 1):
             if 0 <= k + step < count:
@@ -239,7 +444,7 @@ def neighbours(columns, node, contacts=frozenset()):
                 found.append((("m", k, level + step), "metal"))
         if level == CHANNEL:
             found.append((("c", k), "via"))
-        elif isinstance(columns[k], Break):
+        elif level in facts.pillars[k]:
             found.append((("v", k, level), "via"))
     elif kind == "c":
         for step in (-1, 1):
@@ -248,16 +453,22 @@ def neighbours(columns, node, contacts=frozenset()):
         found.append((("m", k, CHANNEL), "via"))
         if isinstance(columns[k], Gate):
             found.append((("t", k), "poly"))
-        if isinstance(columns[k], Break):
-            found += [(("v", k, CHANNEL - 1), "poly"), (("v", k, CHANNEL + 1), "poly")]
+        if facts.pillars[k]:
+            found += [(("v", k, level), "poly") for level in pillar_steps(facts.pillars[k], CHANNEL)]
     elif kind == "v":
         level = node[2]
-        for step in (-1, 1):
-            if 0 <= level + step < len(LEVELS):
-                found.append((poly_chain(k, level + step), "poly"))
+        found += [(poly_chain(k, following), "poly") for following in pillar_steps(facts.pillars[k], level)]
         found.append((("m", k, level), "via"))
-        if level == len(LEVELS) - 1:
+        if level == len(LEVELS) - 1 and isinstance(columns[k], Break):
             found.append((("t", k), "poly"))
+        if level == 0 and isinstance(columns[k], Break) and k in facts.under:
+            found.append((("u", k), "poly"))
+    elif kind == "u":
+        for step in (-1, 1):
+            if k + step in facts.under:
+                found.append((("u", k + step), "under"))
+        if isinstance(columns[k], Break):
+            found.append((("v", k, 0), "poly"))
     elif kind == "t":
         for step in (-1, 1):
             if 0 <= k + step < count:
@@ -274,11 +485,21 @@ def pad_zones(node):
     if node[0] == "m":
         return [("metal pad", node[2], node[1] - 1), ("metal pad", node[2], node[1])]
     level = CHANNEL if node[0] == "c" else node[2]
-    return [("poly pad", level, node[1] - 1), ("poly pad", level, node[1])]
+    zones = [("poly pad", level, node[1] - 1), ("poly pad", level, node[1])]
+
+    # A poly pad also claims the levels next to its own, whose pads one column over would come
+    # within Gat.b of it corner to corner where the levels are closer than the pad and Gat.b
+    if node[0] == "v":
+        for other in (level - 1, level + 1):
+            if 0 <= other < len(LEVELS) and other != CHANNEL and abs(LEVEL_Y[LEVELS[other]] - LEVEL_Y[LEVELS[level]]) < DIAGONAL_REACH:
+                zones += [("poly pad", other, node[1] - 1), ("poly pad", other, node[1])]
+    return zones
 
 
 def break_zones(node):
     """Resources that poly in a break column claims against another net's poly one level over."""
+    if node[0] == "u":
+        return [("break", node[1], -1)]
     if node[0] == "v" or node[0] == "c":
         level = CHANNEL if node[0] == "c" else node[2]
         return [("break", node[1], level - 1), ("break", node[1], level)]
@@ -292,11 +513,13 @@ class Problem:
     terminals: dict      # net -> list of nodes
     static: set          # nets allowed on poly lanes
     contacts: frozenset = frozenset()   # diffusion nodes whose contact level the router chooses
+    facts: Facts = None
 
 
 def problem(columns, pins, static, choose_contacts=False):
     """The routing task; with choose_contacts, each signal contact may sit at any level of
     CONTACT_CHOICES, and the route decides."""
+    facts = column_facts(columns)
     fixed = {}
     terminals = defaultdict(list)
     contacts = set()
@@ -304,9 +527,11 @@ def problem(columns, pins, static, choose_contacts=False):
         if isinstance(column, Gate):
             fixed[("c", k)] = column.net
             terminals[column.net].append(("c", k))
+            for level in facts.pillars[k]:
+                fixed[("v", k, level)] = column.net
         elif isinstance(column, Diffusion):
             for kind, net, contacted in (("p", column.p, column.p_contact), ("n", column.n, column.n_contact)):
-                if not contacted:
+                if not contacted or net is None:
                     continue
                 if choose_contacts and net not in SUPPLIES:
                     node = ("d", k, kind)
@@ -314,7 +539,7 @@ def problem(columns, pins, static, choose_contacts=False):
                     fixed[node] = net
                     terminals[net].append(node)
                     continue
-                node = ("m", k, contact_level(net, kind))
+                node = ("m", k, contact_level(net, kind, column.n_activ))
                 fixed[node] = net
                 terminals[net].append(node)
                 if net == "VSS":
@@ -331,20 +556,27 @@ def problem(columns, pins, static, choose_contacts=False):
     for net, nodes in terminals.items():
         if len(nodes) < 2:
             raise StickError(f"net {net} has one terminal, at {nodes[0]}, and nothing to connect")
-    return Problem(columns, fixed, dict(terminals), set(static), frozenset(contacts))
+    return Problem(columns, fixed, dict(terminals), set(static), frozenset(contacts), facts)
 
 
 # Negotiated congestion routing
 
-STEP_COST = {"metal": 1.0, "via": 3.0, "poly": 2.0, "lane": 1.5, "contact": 0.5}
+STEP_COST = {"metal": 1.0, "via": 3.0, "poly": 2.0, "lane": 1.5, "under": 1.5, "contact": 0.5}
 DATA_POLY_COST = 8.0
 PRESSURE_GROWTH = 1.2
+LANE_PENALTY = 4.0
 HISTORY_STEP = 1.0
 
 
 def route(task, iterations=60, verbose=False, seed=1, pressure_growth=PRESSURE_GROWTH, history_step=HISTORY_STEP,
-          data_poly_cost=DATA_POLY_COST):
-    """Route every net of task; returns net -> set of used edges (pairs of nodes)."""
+          data_poly_cost=DATA_POLY_COST, lanes=None):
+    """Route every net of task; returns net -> set of used edges (pairs of nodes).
+
+    lanes maps a net to (first column, last column, level): between those columns its horizontal Metal1
+    costs LANE_PENALTY times more on any other level, which steers crowded nets onto planned tracks.
+    """
+    lanes = lanes or {}
+    facts = task.facts or column_facts(task.columns)
     history = defaultdict(float)
     usage = defaultdict(set)      # resource -> nets
     routes = {net: set() for net in task.terminals}
@@ -385,8 +617,8 @@ def route(task, iterations=60, verbose=False, seed=1, pressure_growth=PRESSURE_G
             return None
 
         # Keep data off the lane, and off poly where Metal1 will do
-        if kind in ("poly", "lane") and net not in task.static:
-            if kind == "lane":
+        if kind in ("poly", "lane", "under") and net not in task.static:
+            if kind in ("lane", "under"):
                 return None
             base = data_poly_cost
         else:
@@ -399,6 +631,10 @@ def route(task, iterations=60, verbose=False, seed=1, pressure_growth=PRESSURE_G
             if others:
                 penalty += pressure * len(others)
             penalty += history[resource]
+        if net in lanes and kind == "metal" and a[2] == b[2]:
+            first, last, level = lanes[net]
+            if first <= min(a[1], b[1]) and max(a[1], b[1]) <= last and a[2] != level:
+                base *= LANE_PENALTY
         return base * (1.0 + penalty)
 
     def connect(net, tree, target, pressure):
@@ -412,7 +648,7 @@ def route(task, iterations=60, verbose=False, seed=1, pressure_growth=PRESSURE_G
                 break
             if cost > best.get(node, float("inf")):
                 continue
-            for following, kind in neighbours(task.columns, node, task.contacts):
+            for following, kind in neighbours(task.columns, node, task.contacts, facts):
                 step = step_cost(net, node, following, kind, pressure)
                 if step is None:
                     continue
@@ -481,6 +717,8 @@ def node_point(node):
         return x, LEVEL_Y[LEVELS[node[2]]]
     if kind == "c":
         return x, (CHANNEL_POLY[0] + CHANNEL_POLY[1]) // 2
+    if kind == "u":
+        return x, (UNDER[0] + UNDER[1]) // 2
     return x, (LANE[0] + LANE[1]) // 2
 
 
@@ -492,22 +730,16 @@ def draw(layout, name, columns, routes, pins, labels):
     cell = layout.create_cell(name)
     regions = defaultdict(db.Region)
 
-    # Activ runs between breaks, ending on diffusion columns
-    runs = []
-    start = None
-    for k, column in enumerate(columns + [Break()]):
-        if isinstance(column, Break):
-            if start is not None:
-                runs.append((start, k - 1))
-                start = None
-        elif start is None:
-            start = k
-    for first, final in runs:
-        if not isinstance(columns[first], Diffusion) or not isinstance(columns[final], Diffusion):
-            raise StickError(f"diffusion from column {first} to {final} must start and end on diffusion columns")
-        left = slot_x(first) - CUT // 2 - 70
-        right = slot_x(final) + CUT // 2 + 70
-        regions[row.ACTIV].insert(box(left, N_ACTIV[0], right, N_ACTIV[1]))
+    # Activ runs, ending on diffusion columns
+    check_columns(columns)
+    for first, final in n_runs(columns):
+        left = slot_x(first) - CUT // 2 - CUT_ENCLOSURE
+        right = slot_x(final) + CUT // 2 + CUT_ENCLOSURE
+        bottom, top = columns[first].n_activ
+        regions[row.ACTIV].insert(box(left, bottom, right, top))
+    for first, final in p_runs(columns):
+        left = slot_x(first) - CUT // 2 - CUT_ENCLOSURE
+        right = slot_x(final) + CUT // 2 + CUT_ENCLOSURE
         regions[row.ACTIV].insert(box(left, P_ACTIV[0], right, P_ACTIV[1]))
 
     # Gates, tapped up to the lane where the route asks
@@ -516,8 +748,11 @@ def draw(layout, name, columns, routes, pins, labels):
     for k, column in enumerate(columns):
         x = slot_x(k)
         if isinstance(column, Gate):
-            top = LANE[1] if k in taps else P_ACTIV[1] + ENDCAP
-            regions[row.GATPOLY].insert(box(x - GATE_LENGTH // 2, N_ACTIV[0] - ENDCAP, x + GATE_LENGTH // 2, top))
+            top = P_ACTIV[1] + ENDCAP if has_pmos(columns, k) else CHANNEL_POLY[1]
+            if k in taps:
+                top = LANE[1]
+            bottom = gate_span(columns, k)[0] - ENDCAP if has_nmos(columns, k) else CHANNEL_POLY[0]
+            regions[row.GATPOLY].insert(box(x - GATE_LENGTH // 2, bottom, x + GATE_LENGTH // 2, top))
 
     # Diffusion contacts and supply straps, at the levels that the route chose where it did
     chosen = defaultdict(set)
@@ -531,9 +766,9 @@ def draw(layout, name, columns, routes, pins, labels):
             continue
         x = slot_x(k)
         for kind, net, contacted in (("p", column.p, column.p_contact), ("n", column.n, column.n_contact)):
-            if not contacted:
+            if not contacted or net is None:
                 continue
-            for level in sorted(chosen.get((k, kind)) or [contact_level(net, kind)]):
+            for level in sorted(chosen.get((k, kind)) or [contact_level(net, kind, column.n_activ)]):
                 y = LEVEL_Y[LEVELS[level]]
                 regions[row.CONT].insert(box(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2))
                 regions[row.METAL1].insert(box(x - CUT // 2 - PAD_SIDE, y - CUT // 2, x + CUT // 2 + PAD_SIDE, y + CUT // 2))
@@ -560,6 +795,12 @@ def draw(layout, name, columns, routes, pins, labels):
                 regions[row.METAL1].insert(box(x - CUT // 2 - PAD_SIDE, y - half, x + CUT // 2 + PAD_SIDE, y + half))
                 regions[row.GATPOLY].insert(box(x - POLY_PAD // 2, y - POLY_PAD // 2, x + POLY_PAD // 2, y + POLY_PAD // 2))
                 pads[net].add((x, y))
+            elif kinds == {"u"}:
+                regions[row.GATPOLY].insert(box(min(xa, xb) - POLY_WIRE // 2, UNDER[0], max(xa, xb) + POLY_WIRE // 2, UNDER[1]))
+            elif kinds == {"u", "v"}:
+                # Widen the drop to the pad's width, because the lane and the pad above it would leave a
+                # notch narrower than Gat.b on each side of a thin drop
+                regions[row.GATPOLY].insert(box(xa - POLY_PAD // 2, UNDER[0], xa + POLY_PAD // 2, max(ya, yb)))
             elif kinds == {"t"}:
                 regions[row.GATPOLY].insert(box(min(xa, xb) - POLY_WIRE // 2, LANE[0], max(xa, xb) + POLY_WIRE // 2, LANE[1]))
             elif kinds == {"c"}:
@@ -644,7 +885,7 @@ def text_map(columns, routes):
         lines.append(f"{name:>4} " + " ".join(cells))
     heads = []
     for column in columns:
-        label = column.net if isinstance(column, Gate) else ("|" if isinstance(column, Break) else f"{column.p[:2]}{column.n[:2]}")
+        label = column.net if isinstance(column, Gate) else ("|" if isinstance(column, Break) else f"{(column.p or '-')[:2]}{(column.n or '-')[:2]}")
         heads.append(label[:5].ljust(5))
     lines.append("     " + " ".join(heads))
     return "\n".join(lines)
@@ -666,12 +907,12 @@ def channel_pins(columns, inputs, output):
     return found
 
 
-def draw_cell(path, name, schematic, columns, pins, labels, static, iterations, seed, choose_contacts=False):
+def draw_cell(path, name, schematic, columns, pins, labels, static, iterations, seed, choose_contacts=False, lanes=None):
     """Check the grid and the columns, route them and write the cell."""
     check_rules(load_rules())
     check_schematic(columns, schematic, name, labels)
     task = problem(columns, pins, static, choose_contacts)
-    routes = route(task, iterations=iterations, seed=seed, verbose=True)
+    routes = route(task, iterations=iterations, seed=seed, verbose=True, lanes=lanes)
     write(path, name, columns, routes, pins, labels)
 
 

@@ -19,7 +19,7 @@ SCRIPT = ROOT / "scripts" / "chain_slack.py"
 CONFIG = ROOT / "flow" / "config.mk"
 CORNERS = ["tt", "ss"]
 ENDPOINTS = ["bit0/D", "bit1/D", "bit2/D"]
-MASTERS = {"sg13g2_fill_1": 5, "sg13g2_fill_2": 100, "tapline_dly_1": 8, "tapline_mux4_1": 2,
+MASTERS = {"sg13g2_fill_1": 8, "sg13g2_fill_2": 75, "tapline_dly_1": 8, "tapline_mux2_1": 1, "tapline_mux4_1": 2,
            "tapline_sdff_1": 3, "tapline_tap_1": 23}
 
 
@@ -251,7 +251,7 @@ def test_command_prints_every_worst_slack(tmp_path):
     assert "chain_slack: tt hold  worst slack +0.132 ns at bit1/D from bit0/Q" in result.stdout
     assert "chain_slack: ss setup worst slack +5.910 ns at bit0/D from SDI" in result.stdout
     assert "chain_slack: ss hold  worst slack +0.250 ns at bit2/D from bit1/Q" in result.stdout
-    assert "chain_slack: 141 instances:" in result.stdout
+    assert "chain_slack: 120 instances:" in result.stdout
     assert "chain_slack: no hold miss" in result.stdout
     assert (tmp_path / "timing.log").read_text() == (tool / "report.log").read_text()
 

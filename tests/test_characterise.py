@@ -395,6 +395,24 @@ def test_function_forms_and_verilog():
     assert when({"B": 1, "A": 0}) == "!A&B"
 
 
+@pytest.mark.parametrize("text, table", [
+    ("A'B", (0, 1, 0, 0)),
+    ("A' & B", (0, 1, 0, 0)),
+    ("(A'+B)", (1, 1, 0, 1)),
+    ("A'B' + A B", (1, 0, 0, 1)),
+])
+def test_postfix_complement_before_another_term(text, table):
+    print(f"parsing {text!r}")
+    function = Function(text)
+    assert function.inputs == ["A", "B"]
+    assert tuple(function({"A": a, "B": b}) for a in (0, 1) for b in (0, 1)) == table, text
+
+
+def test_postfix_complement_needs_a_term_before_it():
+    with pytest.raises(FunctionError, match="unexpected '''"):
+        Function("'A")
+
+
 @pytest.mark.parametrize("text", ["", "A &", "(A | B", "A $ B", "A | | B"])
 def test_function_refuses_bad_text(text):
     with pytest.raises(FunctionError):
@@ -529,6 +547,25 @@ def test_library_maps_each_bias_to_a_ground_pin(tmp_path):
         write_library(tmp_path / "lib" / "tapline.lib", TT, [characterise.Result(cell, TT, [], {}, []),
                                                             characterise.Result(other, TT, [], {}, [])],
                       {"tapline_tap_1": 1.0, "tapline_tap_2": 1.0}, "test")
+
+
+def test_max_transition_is_the_largest_table_slew(tmp_path):
+    from tapline.library import MAX_TRANSITION_NS, write_library
+    print("writing the Liberty of a made-up buffer")
+    cell = characterise.Cell("tapline_buf_1", ["A", "VDD", "VSS", "Y"], ["A"], {"Y": Function("A")}, "Buffer")
+    grid = [[0.05 + 0.1 * row + load for load in LOADS_PF] for row in range(len(SLEWS_NS))]
+    arc = characterise.Arc("Y", "A", "positive_unate", {edge: {"delay": grid, "transition": grid, "energy": grid}
+                                                        for edge in ("rise", "fall")})
+    result = characterise.Result(cell, TT, [arc], {"A": (0.002, 0.0021)}, [({"A": 0}, 100.0), ({"A": 1}, 120.0)])
+    library = liberty.read(write_library(tmp_path / "tapline.lib", TT, [result], {"tapline_buf_1": 5.0}, "test"))
+    buffer = library.child("cell", "tapline_buf_1")
+
+    # Compare against the slew axis that the tables were written on
+    slews = liberty.Table.from_group(liberty.timing(buffer, "Y", "A").child("cell_rise")).slews
+    assert slews == list(SLEWS_NS)
+    assert MAX_TRANSITION_NS == max(slews)
+    assert library.number("default_max_transition") == max(slews)
+    assert buffer.child("pin", "A").number("max_transition") == max(slews)
 
 
 def test_description_needs_the_subcircuit(tmp_path):

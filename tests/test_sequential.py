@@ -523,6 +523,26 @@ def test_collect_reads_a_recorded_flip_flop(tmp_path):
     assert result.transients == 4 * 30 + 2 * 10
 
 
+def test_collect_divides_the_clock_charge_by_the_supply(tmp_path):
+    # The recorded run puts 4.13953 fC into CK on its rise and draws 4.14058 fC on its fall at 60 ps and 4 fF
+    print("reading the clock pin capacitance of the recorded run at 1.2 V")
+    cell, jobs, outputs = recorded(tmp_path)
+    rise, fall = characterise.collect(cell, TT, jobs, outputs).capacitance["CK"]
+    assert TT.vdd == 1.2
+    assert rise == pytest.approx(0.0034496, rel=1e-4)
+    assert fall == pytest.approx(0.0034505, rel=1e-4)
+
+
+def test_collect_fails_where_the_clock_charge_has_the_wrong_sign(tmp_path):
+    def flipped(kind, text):
+        if kind != "clock":
+            return text
+        return text.replace("result 1 1 input_clock_fall_1 4.14058E-15", "result 1 1 input_clock_fall_1 -4.14058E-15")
+    cell, jobs, outputs = recorded(tmp_path, flipped)
+    with pytest.raises(CharacteriseError, match="capacitance of CK is not positive"):
+        characterise.collect(cell, TT, jobs, outputs)
+
+
 def test_collect_fails_where_q_ends_wrong(tmp_path):
     def halfway(kind, text):
         return text.replace("result 2 3 settle_q_rise 1.2", "result 2 3 settle_q_rise 0.6") if kind == "clock" else text

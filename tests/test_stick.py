@@ -58,6 +58,7 @@ def test_grid_keeps_the_kit_rules():
     ("Gat.c", 0.19, "end caps"),
     ("pSD.j", 0.31, "pSD.j"),
     ("NW.d", 0.32, "NW.c or NW.d"),
+    ("Gat.b", 0.19, "one slot apart"),
     ("Cnt.e", 0.235, "Cnt.e"),
     ("M1.c1", 0.055, "M1.c1"),
     ("Cnt.a", 0.17, "Cnt.a"),
@@ -248,6 +249,156 @@ def test_multiplexer_routes_the_same_twice():
     module = mux_module()
     placed = module.columns()
     pads = module.pins(placed)
-    first = stick.route(stick.problem(placed, pads, static=module.SELECTS), iterations=module.ITERATIONS, seed=module.SEED)
-    second = stick.route(stick.problem(placed, pads, static=module.SELECTS), iterations=module.ITERATIONS, seed=module.SEED)
+    lanes = module.lanes(placed)
+    first = stick.route(stick.problem(placed, pads, static=module.SELECTS), iterations=module.ITERATIONS,
+                        seed=module.SEED, lanes=lanes)
+    second = stick.route(stick.problem(placed, pads, static=module.SELECTS), iterations=module.ITERATIONS,
+                         seed=module.SEED, lanes=lanes)
     assert first == second
+
+
+# Narrow stacks and one-sided columns
+
+TOP = (stick.N_ACTIV[1] - stick.NARROW_MINIMUM, stick.N_ACTIV[1])
+MIDDLE = (800, 1100)
+HALF = (stick.N_ACTIV[1] - 480, stick.N_ACTIV[1])
+MUX2_SCRIPT = ROOT / "cells" / "tapline_mux2_1" / "tapline_mux2_1.py"
+MUX2_SCHEMATIC = ROOT / "cells" / "tapline_mux2_1" / "tapline_mux2_1.cdl"
+
+# A NAND2 pull-down of two half stacks in opposite order, the second without PMOS
+BALANCED = [Diffusion("VDD", "Y", n_activ=HALF), Gate("A"), Diffusion("Y", "X1", n_contact=False, n_activ=HALF),
+            Gate("B"), Diffusion("VDD", "VSS", n_activ=HALF), Gate("A"),
+            Diffusion(None, "X2", p_contact=False, n_contact=False, n_activ=HALF), Gate("B"),
+            Diffusion(None, "Y", p_contact=False, n_activ=HALF)]
+
+BALANCED_CDL = """* balanced nand2
+.SUBCKT nand A B Y VDD VSS
+MN1 Y A X1 VSS sg13_lv_nmos m=1 w=480.00n l=130.00n ng=1
+MN2 X1 B VSS VSS sg13_lv_nmos m=1 w=480.00n l=130.00n ng=1
+MN3 Y B X2 VSS sg13_lv_nmos m=1 w=480.00n l=130.00n ng=1
+MN4 X2 A VSS VSS sg13_lv_nmos m=1 w=480.00n l=130.00n ng=1
+MP1 Y A VDD VDD sg13_lv_pmos m=1 w=990.00n l=130.00n ng=1
+MP2 Y B VDD VDD sg13_lv_pmos m=1 w=990.00n l=130.00n ng=1
+.ENDS
+"""
+
+
+def test_narrow_contacts_sit_on_the_levels_that_fit():
+    print("checking the contact levels of narrow NMOS runs")
+    assert stick.n_levels() == ["M", "A"]
+    assert stick.n_levels(TOP) == ["A"]
+    assert stick.n_levels(MIDDLE) == ["M"]
+    assert stick.contact_level("VSS", "n", TOP) == stick.LEVELS.index("A")
+    assert stick.contact_level("Y", "n", MIDDLE) == stick.LEVELS.index("M")
+    assert stick.contact_choices("n", TOP) == [stick.LEVELS.index("A")]
+
+
+def test_balanced_stacks_match_their_schematic(tmp_path):
+    cdl = tmp_path / "nand.cdl"
+    cdl.write_text(BALANCED_CDL)
+    stick.check_schematic(BALANCED, cdl, "nand")
+    devices = stick.drawn_devices(BALANCED)
+    assert sum(1 for device in devices if device[0] == "p") == 2
+    assert {device[3] for device in devices if device[0] == "n"} == {480}
+
+
+@pytest.mark.parametrize("bottom, top, fails", [
+    (TOP[0], TOP[1], False),
+    (TOP[0] + 1, TOP[1], True),
+    (stick.N_ACTIV[0], stick.N_ACTIV[1], False),
+    (stick.N_ACTIV[0] - 5, stick.N_ACTIV[1], True),
+    (stick.N_ACTIV[0], stick.N_ACTIV[1] + 5, True),
+])
+def test_narrow_runs_stay_in_the_band(bottom, top, fails):
+    columns = [Diffusion("VDD", "VSS", n_activ=(bottom, top)), Gate("A"), Diffusion("Y", "Y", n_activ=(bottom, top))]
+    if fails:
+        with pytest.raises(StickError):
+            stick.check_columns(columns)
+    else:
+        stick.check_columns(columns)
+
+
+def test_a_run_keeps_one_span():
+    columns = [Diffusion("VDD", "VSS", n_activ=TOP), Gate("A"), Diffusion("Y", "Y")]
+    with pytest.raises(StickError, match="sits between NMOS spans|mixes spans"):
+        stick.check_columns(columns)
+
+
+def test_diffusion_without_a_gate_is_refused():
+    with pytest.raises(StickError, match="PMOS diffusion in column 4"):
+        stick.check_columns([Diffusion("VDD", "VSS"), Gate("A"), Diffusion("Y", "Y"), Break(), Diffusion("Y", None)])
+    with pytest.raises(StickError, match="belongs to no NMOS gate"):
+        stick.check_columns([Diffusion(None, "VSS"), Gate("A"), Diffusion("Y", None)])
+
+
+def test_pillars_reach_past_the_other_transistor():
+    print("checking where gate poly may take a contact off the channel")
+    levels = {name: stick.LEVELS.index(name) for name in stick.LEVELS}
+    full = [Diffusion("VDD", "VSS"), Gate("A"), Diffusion("Y", "Y")]
+    assert stick.pillar_levels(full, 1) == []
+    top_without_pmos = [Diffusion(None, "VSS", p_contact=False, n_activ=TOP), Gate("A"),
+                        Diffusion(None, "Y", p_contact=False, n_activ=TOP)]
+    assert stick.pillar_levels(top_without_pmos, 1) == [levels["nb"], levels["E"], levels["G"], levels["F"]]
+    middle = [Diffusion("VDD", "VSS", n_activ=MIDDLE), Gate("A"), Diffusion("Y", "Y", n_activ=MIDDLE)]
+    assert stick.pillar_levels(middle, 1) == []
+    pmos_only = [Diffusion("VDD", None), Gate("A"), Diffusion("Y", None)]
+    assert stick.pillar_levels(pmos_only, 1) == [levels["nb"], levels["M"], levels["A"]]
+
+
+def test_under_lane_crosses_middle_runs_and_their_breaks():
+    columns = ([Break(), Break()] + [Diffusion("VDD", "VSS", n_activ=MIDDLE), Gate("A"), Diffusion("Y", "Y", n_activ=MIDDLE)]
+               + [Break(), Break()] + INVERTER)
+    assert stick.under_columns(columns) == {0, 1, 2, 3, 4, 5, 6}
+    assert stick.under_columns([Break()] + INVERTER + [Break()]) == set()
+
+
+def test_balanced_stacks_route_and_draw(tmp_path):
+    columns = [Break(), Break()] + BALANCED + [Break()]
+    pins = {"A": ("m", 3, stick.CHANNEL), "B": ("m", 5, stick.CHANNEL), "Y": ("m", 10, stick.CHANNEL)}
+    routes = stick.route(stick.problem(columns, pins, static=()), iterations=20)
+    path = tmp_path / "nand.gds"
+    stick.write(path, "nand", columns, routes, pins)
+
+    # Check the Activ: a half NMOS under every column, PMOS over the first stack only
+    activ = drawn_layer(path, row.ACTIV)
+    nmos = activ & db.Region(db.Box(0, 0, 100000, row.NWELL_BOTTOM))
+    pmos = activ & db.Region(db.Box(0, row.NWELL_BOTTOM, 100000, row.ROW_HEIGHT))
+    assert (nmos.bbox().bottom, nmos.bbox().top) == HALF
+    assert pmos.bbox().right < stick.slot_x(7) and nmos.bbox().right > stick.slot_x(10)
+
+    # Check that the gates without PMOS form no PMOS and end a cap below their NMOS
+    poly = drawn_layer(path, row.GATPOLY)
+    for k in (7, 9):
+        x = stick.slot_x(k)
+        column = poly & db.Region(db.Box(x - 10, 0, x + 10, row.ROW_HEIGHT))
+        assert column.bbox().bottom == HALF[0] - stick.ENDCAP
+        assert (column & pmos).is_empty()
+
+
+def test_mux2_drawing_matches_its_schematic():
+    module = drawing_module(MUX2_SCRIPT)
+    stick.check_schematic(module.columns(), MUX2_SCHEMATIC, "tapline_mux2_1", module.LABELS)
+
+
+def test_poly_pads_claim_the_near_levels_one_slot_over():
+    print("checking which levels a poly pad claims beside its own")
+    levels = {name: stick.LEVELS.index(name) for name in stick.LEVELS}
+    zones = set(stick.pad_zones(("v", 5, levels["G"])))
+    assert ("poly pad", levels["E"], 4) in zones and ("poly pad", levels["F"], 5) in zones
+    assert not any(zone[1] == levels["B"] for zone in stick.pad_zones(("v", 5, levels["A"])))
+    assert not any(zone[1] != stick.CHANNEL for zone in stick.pad_zones(("c", 5)))
+
+
+def test_a_lane_steers_its_net():
+    # A wire across two free columns takes level G when asked to, and a lower level otherwise
+    columns = [Diffusion("VDD", "VSS"), Gate("A"), Diffusion("Y", "Y"), Break(), Break(), Break()]
+    pins = {"A": ("m", 1, stick.CHANNEL), "Y": ("m", 5, stick.CHANNEL)}
+    level = stick.LEVELS.index("G")
+    plain = stick.route(stick.problem(columns, pins, static=()), iterations=5)
+    steered = stick.route(stick.problem(columns, pins, static=()), iterations=5, lanes={"Y": (2, 5, level)})
+
+    def levels_used(routes):
+        return {a[2] for a, b in routes["Y"] if a[0] == b[0] == "m" and a[2] == b[2] and a[1] != b[1]}
+
+    assert level not in levels_used(plain)
+    assert levels_used(steered) == {level}

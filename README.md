@@ -8,7 +8,8 @@ Tapline is a cell library and a programmable delay macro for the IHP SG13G2 proc
 | --- | --- | --- | --- |
 | `tapline_dly_1` | unit delay stage, `Y = A` (chain) and `T = A` (tap) | 9 sites | lclayout from `cells/tapline_dly_1/tapline_dly_1.cdl` and its committed placement file |
 | `tapline_tap_1` | tap and end cell, ties `VDD` to the NWell and `VSS` to the substrate | 7 sites | klayout.db with the kit's `ntap1` and `ptap1` PCells |
-| `tapline_mux4_1` | 4:1 multiplexer, `Y` is `D0` to `D3` selected by `S1 S0` | 41 sites | klayout.db, from the column list in `cells/tapline_mux4_1/tapline_mux4_1.py`, routed by the project's stick router |
+| `tapline_mux4_1` | 4:1 multiplexer, `Y` is `D0` to `D3` selected by `S1 S0`, every input equally fast | 76 sites | klayout.db, from the column list in `cells/tapline_mux4_1/tapline_mux4_1.py`, routed by the project's stick router |
+| `tapline_mux2_1` | 2:1 multiplexer, `Y` is `D0` or `D1` selected by `S`, both inputs equally fast | 24 sites | klayout.db, from the column list in `cells/tapline_mux2_1/tapline_mux2_1.py`, routed by the project's stick router |
 | `tapline_sdff_1` | select flip-flop, `Q` follows `D` at `CK` rising | 39 sites | klayout.db, from the column list in `cells/tapline_sdff_1/tapline_sdff_1.py`, routed by the project's stick router |
 | `tapline_rx_1` | cross-domain receiver, `Y = A`, for `SDI` and `SCK` from the digital domain | 31 sites by 3 rows, a block | klayout.db with the kit's SG13_dev PCells, `cells/tapline_rx_1/tapline_rx_1.py` |
 
@@ -18,7 +19,20 @@ Each cell has a one-page datasheet in `doc/datasheets/` with its delays, energy 
 
 `tapline_dly_1` is three inverters. The first, in two fingers, drives one inverter for the chain output `Y` and one for the tap output `T`, so the tap wire never loads the chain.
 
-`tapline_mux4_1` is the NAND-based multiplexer of the CDM dissertation (Section 2.3, Figure 2.5): two select inverters, four NAND3 and one NAND4. Each data input drives the transistor next to the output of its NAND3, so every tap enters at the same stack position. The inputs do reach the NAND4 at different positions of its stack, with `D0` nearest to `Y`, so their delays differ: in the tt Liberty of commit a70e31e, at 60 ps and 4 fF, `D0` to `Y` takes 118 ps rising and 124 ps falling and `D2` to `Y` 131 ps and 144 ps. The `S1` inverter is drawn in two fingers, between the NAND3 of `D2` and of `D3`, so that its gates join theirs.
+`tapline_mux4_1` is the NAND-based multiplexer of the CDM dissertation (Section 2.3, Figure 2.5): select inverters, four NAND3 and one NAND4. Each data input drives the transistor next to the output of its NAND3, so every tap enters at the same stack position. The multiplexers exist to give a line even steps, so no input may be faster than another. In a NAND4 drawn as one stack the input next to `Y` is the fastest, because the nodes below it are already discharged when it switches: the first drawing (41 sites, tt Liberty of commit a70e31e, 60 ps and 4 fF) took 118 ps rising and 124 ps falling from `D0` and 131 ps and 144 ps from `D2`. The NAND4's pull-down is therefore four NMOS stacks of 0.30 µm, the narrowest Activ that holds a contact (Cnt.a plus twice Cnt.c), with the inputs in rotated order, so that every input sits once at every stack position:
+
+| Stack | From `Y` to `VSS` |
+| --- | --- |
+| A | `N3`, `N1`, `N0`, `N2` |
+| B | `N1`, `N0`, `N2`, `N3` |
+| C | `N2`, `N3`, `N1`, `N0` |
+| D | `N0`, `N2`, `N3`, `N1` |
+
+The shared Selector balance study compares stacks of 0.30 µm and 0.48 µm on the schematic. Rerun for this cell, both balanced the inputs to within 0.3 ps at tt and 1.1 ps at ss, but the 0.48 µm stacks double the gate load on each NAND3 and trade 20 ps of rise for 14 ps of fall (149 / 122 ps against 128 / 132 ps at tt), so the cell uses 0.30 µm. The order of the table is also mirror-symmetric: reading the stacks from the right, with `N0` and `N3` and `N1` and `N2` exchanged, gives the same stacks, so the cell is drawn as a mirror image about its middle. The NAND3 of `D0` and `D1` sit on the left around the `S1` inverter, those of `D2` and `D3` on the right around an `S0` inverter, each pair with its outputs at the outer ends, and the NAND4 between them. Each side makes its own `S0B`, so only `S0` and `S1` cross the NAND4.
+
+The NAND4's PMOS are drawn apart from its NMOS, two on each side of the stacks, because gates under a PMOS can be reached from the channel only. The cell is 76 sites wide (90 columns of 0.40 µm), against 21 sites for the kit's `sg13g2_mux4_1` and 41 for the first drawing (48 columns). The stacks take 33 columns where one stack took 9, the PMOS apart from them 14 columns with their gaps, and the `S1` inverter between the left NAND3 4 more. Every `N` net crosses the cell, so the wiring adds 54 ps to 60 ps to the schematic's delay at tt (190 / 186 ps from `D0` at 60 ps and 4 fF in the tt Liberty, against 128 / 132 ps on the schematic), and the datasheet gives the extracted figures.
+
+`tapline_mux2_1` is the 2:1 multiplexer of the plan: one select inverter, two NAND2 with the data transistor next to the output, and an output NAND2 whose pull-down is two stacks of 0.48 µm in opposite order (`N0` next to `Y` in one, `N1` in the other). The output NAND2 is drawn as a mirror image about its `Y` column, with both PMOS over the middle, between the NAND2 of `D0` on the left and that of `D1` on the right. It is 24 sites wide, against 10 sites for the kit's `sg13g2_mux2_1`.
 
 `tapline_sdff_1` holds one bit of the tap code and passes it to the next flip-flop of the shift chain. It is a master-slave flip-flop with transmission gates. Two inverters make the local clocks `CKB` and `CKI` from `CK`, an inverter buffers `D` into the master, and each latch holds its node through an inverter and a feedback transmission gate, so no gate ever fights another. `Q` is driven by an inverter in two fingers outside the slave loop, because in the radar macro it drives the next flip-flop and a code track of about 230 µm of Metal2 with ten multiplexer select inputs. The cell has no reset, and its state at power-up is unknown until three (bringup) or five (radar) rising `SCK` edges have loaded a code.
 
@@ -60,7 +74,9 @@ lclayout's router walks Python sets and dictionaries keyed by object addresses, 
 
 ## How the drawn leaves are made
 
-`tapline_mux4_1` and `tapline_sdff_1` are drawn with klayout.db, because lclayout could not make them. A bounded attempt gave each of lclayout's placers four placement candidates and 200 routing iterations: none had found a placement after 25 minutes, when each run was stopped. Placement files written for three two-row arrangements loaded at once, but the router had not converged after 200 iterations (400 for two of them), and no GDS was written. Its conflicts were spread over every column, which points at too little Metal1 and poly across the row on lclayout's grid rather than one crowded spot.
+`tapline_mux4_1`, `tapline_mux2_1` and `tapline_sdff_1` are drawn with klayout.db, because lclayout could not make them. For the first `tapline_mux4_1` (one NAND4 stack), a bounded attempt gave each of lclayout's placers four placement candidates and 200 routing iterations: none had found a placement after 25 minutes, when each run was stopped. Placement files written for three two-row arrangements loaded at once, but the router had not converged after 200 iterations (400 for two of them), and no GDS was written. Its conflicts were spread over every column, which points at too little Metal1 and poly across the row on lclayout's grid rather than one crowded spot.
+
+For `tapline_mux2_1` the bounded attempt allowed four placement candidates and 200 routing iterations for each placer. The Euler placer (`flat`, which `meta` also chose for this cell, as its log shows) found two placements, and neither routed in 200 iterations (about 2 minutes each). The hierarchical placer (`--placer hierarchical`) found one, which routed in 101 iterations, but lclayout left `Y` open between the PMOS and NMOS drains and failed its own LVS check, so no GDS was written.
 
 For `tapline_sdff_1` the bounded attempt allowed four placement candidates and 200 routing iterations for each placer. The hierarchical placer (`meta`) found one placement, whose routing had not converged after 200 iterations (5.5 minutes). The Euler placer (`flat`) found four, and none routed in 200 iterations (about 4 minutes each). Both runs then stopped on their own without a GDS.
 
@@ -82,6 +98,16 @@ The flip-flop needs two more things from the drawer, because the drawer puts one
 
 - Each latch's two transmission gates are drawn as a pair of columns. The `CKI` column holds the input gate's PMOS and the feedback gate's NMOS, and the `CKB` column holds the feedback gate's PMOS and the input gate's NMOS. The outer diffusion columns then carry the input and the feedback node crossed, and the latch node between them is split by a break, whose poly joins its PMOS and NMOS contacts under the wires that cross the pair.
 - Its signal contacts may sit on any Metal1 level inside their Activ (`choose_contacts`): the router picks the level, and the drawing puts the contact where the route reached it. With the fixed contact levels of the multiplexer, none of the arrangements tried settled: about twenty orders of the six groups of columns (clock, data, master gates, master inverters, slave gates, slave inverters), each with up to four seeds and 100 to 300 iterations, and 120 random orders at 120 iterations. With chosen levels and the split latch node, the order in the drawing script routes in 20 iterations.
+
+The multiplexers' balanced output gates need narrower and one-sided transistors:
+
+- A diffusion column may carry no PMOS or no NMOS, and an NMOS run may be narrower than 0.96 µm (`n_activ`, at least 0.30 µm and inside the NMOS band). Its contacts sit on the levels that fit inside it with Cnt.c. The `tapline_mux4_1` stacks (0.80 µm to 1.10 µm) hold their contacts on the `VSS` level, so the level above runs free over them. The `tapline_mux2_1` stacks (0.96 µm to 1.44 µm) hold theirs on the drain level.
+- A gate may take a poly contact off the channel wherever its poly can reach without coming within Gat.d of Activ: above the channel where it has no PMOS, below its NMOS where that is narrow enough, and on the NMOS levels where it has no NMOS. A net can then reach its gates from both sides of another net's wire.
+- A second poly lane for the select nets runs under the narrow `tapline_mux4_1` stacks, 0.31 µm to 0.44 µm above the `VSS` rail. It can be entered only in the break columns at its ends, because a poly pad beside such a stack would come within Gat.d of its Activ. The drop from the lane to the pad is as wide as the pad, so that no notch narrower than Gat.b is left beside it.
+- A poly pad also claims the levels next to its own in the next column over, where the levels are closer than 0.45 µm, because two pads there would meet corner to corner within Gat.b.
+- A drawing script may plan a Metal1 level for a crowded net over a range of columns (`LANES`). Horizontal wire on any other level costs four times as much there.
+
+The arrangements of `tapline_mux4_1` that were tried before the drawn one did not route. With the NAND4's PMOS over two of the stacks, or with the stacks at the top of the NMOS band, between 4 and 36 resources were still shared after 300 to 1500 iterations, over several seeds. The reason is the row's capacity: at a `VSS` column between the stacks, every `N` net, `Y` and two select nets must cross on one of seven tracks. With the PMOS apart and the lanes planned, the router settles. The lane plan and the seed in the drawing script were chosen from a sweep of all 24 orders of the four `N` lanes over several seeds, keeping the routed drawing whose extracted input spread (the `selector` bench) was lowest at tt and ss.
 
 Poly pads of one net that the route leaves closer than Gat.b are joined into one shape. Every row leaf carries a `VDD` text on its NWell, because Magic's resistance extraction keeps an unnamed well apart from `VDD`. The well is still tied to `VDD` only by the tap.
 
@@ -263,7 +289,7 @@ Side inputs that cannot change the output in a state are held low instead of bei
 
 A cell with two outputs (`tapline_dly_1`) is measured with the other output unloaded, and each output's energy table holds the whole cell's energy for an input edge. `signoff`'s arcs check compares energy the same way.
 
-Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the five characterised cells that is 57 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, two timing runs and one leakage run of `tapline_dly_1`, nine runs of `tapline_sdff_1`, of which six are constraint searches, and one timing run and one leakage run of `tapline_rx_1`, and besides these three receiver runs of `tapline_rx_1` in all (see Receiver below). The searches start first, because they are the longest. The 57 runs took 370 s of wall time on 8 cores in the CI run of commit b283128 on a clean clone (the 50 runs of the first four cells took 664 s in the CI run of commit 7ecb4ab), and the flip-flop's searches ran 910 transients at tt and 916 at ss.
+Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the six characterised cells that is 67 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, four timing runs and one leakage run of `tapline_mux2_1`, two timing runs and one leakage run of `tapline_dly_1`, nine runs of `tapline_sdff_1`, of which six are constraint searches, and one timing run and one leakage run of `tapline_rx_1`, and besides these three receiver runs of `tapline_rx_1` in all (see Receiver below). The searches start first, because they are the longest. The 57 runs took 370 s of wall time on 8 cores in the CI run of commit b283128 on a clean clone (the 50 runs of the first four cells took 664 s in the CI run of commit 7ecb4ab), and the flip-flop's searches ran 910 transients at tt and 916 at ss.
 
 `scripts/write_verilog.py` writes `verilog/CELL.v` from the tt Liberty, with `specify` delays taken at 60 ps and 4 fF. `scripts/write_datasheet.py` writes the one-page datasheets in `doc/datasheets/` from both Liberty files, each beside the nearest kit cell at the same corner.
 
@@ -343,9 +369,50 @@ The same `make lib` measures the receiver figures of the datasheet at tt, ss and
 
 The receiver adds 7 ngspice runs to `make lib`. In one `make lib` of this change they took 90 s of single-thread time in all: two `A` to `Y` timing runs of 23 s to 26 s each, two leakage runs of 0.5 s and three receiver runs of 13 s to 14 s. `tests/test_receiver_figures.py` compares the tt figures with a DC sweep up and down and with an operating point on the CDL schematic. In its run on the extraction of this change the sweep gave 0.408 V and 0.784 V against 0.407 V and 0.785 V, and the operating point 2524 pA and −54.7 pA against 2502 pA and −48 pA into `A`.
 
+## Library rows
+
+`signoff/tapline.spec.toml` holds the library's own specification rows, which `signoff/tapline.toml` includes after the locked limits file. Their benches run on the extracted cells at tt and ss.
+
+| Row | Figure | Limit |
+| --- | --- | --- |
+| `mux4_input_spread` | greatest minus least `D0` to `D3` to `Y` delay over their mean, rising and falling | at most 0.03 |
+| `mux2_input_spread` | the same over `D0` and `D1` | at most 0.03 |
+| `line_step_spread` | greatest over least `IN` to `OUT` step of a line of leaves over its eight codes, rising and falling | at most 1.10 |
+| `line_step_least` | least step of the same line | above 0 |
+
+The `selector` bench (`benches/selector.py`) first measures `tapline_dly_1` from `A` to `Y` at 60 ps and 4 fF, the unit stage. It then selects each data input of a multiplexer in turn and drives every data input with the same 60 ps edge, one unit stage apart in input order, as a line's taps arrive, with 4 fF on `Y`. The delay is taken from the selected input to `Y`.
+
+The `line` bench (`benches/line.py`) chains eight `tapline_dly_1`, feeds taps 0 to 3 to one `tapline_mux4_1` and taps 4 to 7 to another, and joins their outputs in a `tapline_mux2_1`. Code k sets `S0`, `S1` and `S` to its bits 0, 1 and 2, and the bench runs one deck a code from a 60 ps edge on `IN`. Its loads are lumped Metal2 capacitance at 0.169 fF/µm, the value of the flow platform's RC table for ihp-sg13g2:
+
+| Load | Length | Source |
+| --- | --- | --- |
+| hop, `Y` to the next `A` | two slice heights and the offset between the `Y` and `A` pins, 9.22 µm | the Tapline architecture, Slices and the macro: equal hops past a mux slice |
+| every tap, `T` to a data input | two slice heights and half the `tapline_mux4_1` width, 25.80 µm | the same section; the tiler that fixes real tap lengths is not written yet, so every tap gets the same load |
+| each 4:1 output to the 2:1 | ten slice heights, 37.80 µm | the same section: equal wires, two groups of five slices and a DCAP slice in the bringup stack |
+| `OUT` | 4 fF | the library's nominal load |
+
+The figures below come from `signoff run signoff/tapline.toml` on the working tree of this change, rising / falling.
+
+| Figure | tt | ss |
+| --- | --- | --- |
+| unit stage, `tapline_dly_1` `A` to `Y` (ps) | 75.7 / 78.7 | 107.7 / 112.1 |
+| `tapline_mux4_1`, `D0` to `D3` to `Y` (ps) | 189.5 to 192.6 / 186.5 to 190.3 | 298.1 to 302.7 / 296.6 to 304.7 |
+| `mux4_input_spread` | 0.016 / 0.020 | 0.015 / 0.027 |
+| `tapline_mux2_1`, `D0` and `D1` to `Y` (ps) | 98.3 and 100.1 / 101.3 and 103.0 | 146.5 and 149.2 / 150.8 and 153.3 |
+| `mux2_input_spread` | 0.018 / 0.016 | 0.018 / 0.017 |
+| line steps (ps) | 73.9 to 77.6 / 68.8 to 77.0 | 118.5 to 125.0 / 110.3 to 125.9 |
+| `line_step_spread` | 1.05 / 1.12, open | 1.06 / 1.14, open |
+| `line_step_least` (ps) | 68.8 | 110.3 |
+
+`line_step_spread` is open on the pending list. The 4:1 multiplexer meets its own row, but its `D3` still falls 3.8 ps later than `D0` at tt, and each step of the line carries the difference between the two inputs that it moves between, so the step from tap 2 to tap 3 is the longest and the next the shortest. Each `N` net crosses the cell on its own Metal1 level, and matching them closer would take length tuning that the stick router does not do. The `selector` bench took 6.9 s and 6.3 s a corner and the `line` bench 43 s and 41 s (eight decks in series), on one core each.
+
+The fault `mux4_single_stack` (`tests/faults/mux4_single_stack.patch`) describes and draws the output NAND4 as one full-width stack with `N0` next to `Y` again. The patched cell still routes and matches its schematic, and `mux4_input_spread` must fail on it. In the fault run of the same sign-off the row read 0.062 to 0.133 at tt and ss, and it failed as the entry requires.
+
+`tests/test_selector.py` checks the benches' arithmetic and reading. It also compares the line's step at code 1 with one tt Liberty `A` to `Y` delay of `tapline_dly_1` at the hop load (the wire and the `A` pin) and the slew of `Y`, because tap 1 is one stage further than tap 0 and the two tap inverters differ only in their input slew. At the drawn hop rise and fall are too close to tell a swapped edge, so the test also runs a 180 µm hop, and its tolerance is 8%. On the extraction of this change the step was 74.6 / 72.2 ps against 75.0 / 74.4 ps from the Liberty at the drawn hop, and 214.6 / 188.0 ps against 215.1 / 187.6 ps at the long hop.
+
 ## Routed block
 
-The routed block shows that the leaves place and route as row cells in the kit's own flow, and that the select flip-flops time as a shift chain. Its netlist, `flow/tapline_block.v`, chains eight `tapline_dly_1` stages and feeds their tap outputs `T` to the data inputs of two `tapline_mux4_1`. Their selects come from a three-bit shift chain of `tapline_sdff_1`, clocked by `SCK` and fed from `SDI`. `tapline_tap_1` is placed as the tap and as the end cap of every row.
+The routed block shows that the leaves place and route as row cells in the kit's own flow, and that the select flip-flops time as a shift chain. Its netlist, `flow/tapline_block.v`, chains eight `tapline_dly_1` stages and feeds their tap outputs `T` to the data inputs of two `tapline_mux4_1`, whose outputs meet in a `tapline_mux2_1`. The selects come from a three-bit shift chain of `tapline_sdff_1`, clocked by `SCK` and fed from `SDI`. `tapline_tap_1` is placed as the tap and as the end cap of every row.
 
 | Port | Direction | Connects to |
 | --- | --- | --- |
@@ -353,19 +420,17 @@ The routed block shows that the leaves place and route as row cells in the kit's
 | `SCK` | input | `CK` of `bit0` to `bit2` |
 | `SDI` | input | `D` of `bit0` |
 | `LAST` | output | `Y` of `stage7` |
-| `OUT0` | output | `Y` of `mux0`, whose `D0` to `D3` are the taps of `stage0` to `stage3` |
-| `OUT1` | output | `Y` of `mux1`, whose `D0` to `D3` are the taps of `stage4` to `stage7` |
-| `S2` | output | `Q` of `bit2` |
+| `OUT` | output | `Y` of `mux2`, whose `D0` is `Y` of `mux0` (the taps of `stage0` to `stage3`) and `D1` is `Y` of `mux1` (the taps of `stage4` to `stage7`) |
 
 | Register | `D` from | Drives |
 | --- | --- | --- |
 | `bit0` | `SDI` | `S0` of both multiplexers, `D` of `bit1` |
 | `bit1` | `Q` of `bit0` | `S1` of both multiplexers, `D` of `bit2` |
-| `bit2` | `Q` of `bit1` | the output port `S2` |
+| `bit2` | `Q` of `bit1` | `S` of `mux2` |
 
-To load a tap code, send it most significant bit first on `SDI`, changing `SDI` on the falling edge of `SCK`. After exactly three rising edges, bit k of the code is in `bitk`. For code 6 (binary 110) you send 1, 1, 0. `bit2` would select between `OUT0` and `OUT1` in a 2:1 multiplexer, but `tapline_mux2_1` is not drawn yet, so the bit is brought out on `S2` and the block has two tap outputs.
+To load a tap code, send it most significant bit first on `SDI`, changing `SDI` on the falling edge of `SCK`. After exactly three rising edges, bit k of the code is in `bitk`. For code 6 (binary 110) you send 1, 1, 0, and `OUT` then follows the tap of `stage6`.
 
-The netlist is generated. To write it for another length, give the stage count, a positive multiple of 4 (one multiplexer for every four stages). A block of n stages gets as many bits as it takes to number n taps, at least two, and every bit from 2 up goes to an output port `S2`, `S3` and so on:
+The netlist is generated. To write it for another length, give the stage count, 4 times a power of two. The first level has one `tapline_mux4_1` for every four stages, and each further level joins four outputs in a `tapline_mux4_1` or the last two in a `tapline_mux2_1`, on the next select bits, as the radar macro does with 32 stages (ten 4:1 and one 2:1). A block of n stages gets as many bits as it takes to number n taps. A count that the tree cannot reduce to one `OUT`, such as 12, is refused:
 
     flow/write_netlist.py 8 --output flow/tapline_block.v
 
@@ -373,14 +438,14 @@ The netlist is generated. To write it for another length, give the stage count, 
 
 | Item | Value |
 | --- | --- |
-| Die | 51.84 µm by 34.02 µm |
-| Core | 46.08 µm by 26.46 µm, 7 rows of 96 sites |
-| Tap distance | 19.68 µm (41 sites) |
+| Die | 52.80 µm by 34.02 µm |
+| Core | 47.04 µm by 26.46 µm, 7 rows of 98 sites |
+| Tap distance | 20.16 µm (42 sites), half the tap pitch of the inner rows |
 | Power | Metal1 rails, and `VDD` and `VSS` straps on Metal4 every 5.04 µm with pins at the top and bottom edges |
 | Fill | `sg13g2_fill_1`, `sg13g2_fill_2` |
 | Seed | `OR_SEED = 1` |
 
-The tap distance keeps every transistor within 20 µm of a tie of its well (LU.a, LU.b). The tapcell command rounds its pitch down to whole tap widths, so the inner rows get a tap every 36.96 µm and the outer rows one every 16.80 µm. No point of a row is then more than 18.0 µm from the diffusion of a tap. The multiplexer (41 sites) and the flip-flop (39 sites) fit only between the taps of the odd rows and of rows 2 and 4, which gives exactly the five places that the block needs. If you add a wide cell, widen `CORE_AREA` and `DIE_AREA` or add rows.
+Every transistor must lie within 20 µm of a tie of its well (LU.a, LU.b). The tapcell command rounds its pitch down to whole tap widths, so 42 sites give the inner rows a tap every 84 sites and the outer rows one every 42. The odd rows then hold a 77-site gap between the left end cap and the tap, the only place for a `tapline_mux4_1` (76 sites). The tap draws its ptap 1.20 µm and its ntap 1.18 µm inside its edges, so the middle of a full 77-site gap is 19.68 µm from a ptap, and no gap may be wider than 78 sites. Two odd rows hold the multiplexers and the third a flip-flop, rows 2 and 4 hold the other flip-flops in their 42-site gaps, and the delay cells and the 2:1 fill the rest. Rows narrower than 98 sites push the odd rows' tap into the multiplexer's gap. If you add a wide cell, widen `CORE_AREA` and `DIE_AREA` or add rows, and keep every gap within 78 sites.
 
 To check the block, run from the project's root:
 
@@ -396,7 +461,7 @@ The `routed` check reads the `[routed]` table of `signoff/tapline.toml`, confirm
 | --- | --- |
 | `SCK` period | 20 ns |
 | `SDI` input delay | 0.5 ns to 4.0 ns after the falling edge of `SCK` |
-| `IN` to `LAST`, `OUT0`, `OUT1` | at most 2.0 ns |
+| `IN` to `LAST` and `OUT` | at most 2.0 ns |
 | From the chain to any output | false path |
 | Input transition, output load | 0.1 ns, 4 fF |
 
@@ -418,12 +483,11 @@ The figures below come from `make block block-timing` and `signoff run` on the w
 
 | Figure | Value |
 | --- | --- |
-| Instances | 163: 8 `tapline_dly_1`, 2 `tapline_mux4_1`, 3 `tapline_sdff_1`, 23 `tapline_tap_1`, 113 `sg13g2_fill_2`, 14 `sg13g2_fill_1` |
+| Instances | 123: 8 `tapline_dly_1`, 2 `tapline_mux4_1`, 1 `tapline_mux2_1`, 3 `tapline_sdff_1`, 23 `tapline_tap_1`, 74 `sg13g2_fill_2`, 12 `sg13g2_fill_1` |
 | Routing | 0 violations after detailed routing |
-| `make block block-timing` | 148 s of wall time |
 | Setup slack, tt and ss | 5.913 ns and 5.855 ns, both from `SDI` into `bit0` |
-| Hold slack, tt and ss | 0.267 ns and 0.419 ns, both from `bit1` into `bit2` |
-| `routed` check of `signoff run` | 16 s, DRC clean and 218 devices matched |
+| Hold slack, tt and ss | 0.282 ns and 0.444 ns, both from `bit1` into `bit2` |
+| `routed` check of `signoff run` | 9 s, DRC clean (LU.a and LU.b included) and LVS matched |
 
 `tests/test_chain_slack.py` compares the reported slacks with a hand estimate from the Liberty and the constraints. The setup estimate is the period less the arrival of `SDI` (half a period plus the input delay) and less the greater setup of `D`, and it must lie within 50 ps. The hold estimate is the `CK` to `Q` delay of `bit1` into two `S1` pins and one `D` pin, less the hold of `bit2`, for the worse edge, and it must lie within 15%, because it leaves out the wire and the skew of `SCK`. In the run above the estimates were 5.913 ns and 5.855 ns for setup and 0.284 ns and 0.424 ns for hold, at tt and ss.
 
@@ -435,8 +499,8 @@ The figures below come from `make block block-timing` and `signoff run` on the w
 | `tech/`, `tapline/` | the lclayout technology, the rule reader, the shared row frame, the stick drawer and router, the characteriser and the Liberty reader and writer |
 | `lef/` | committed LEF abstracts, rebuilt in CI |
 | `lib/`, `verilog/`, `doc/datasheets/` | committed Liberty, Verilog models and datasheets, generated and rebuilt in CI |
-| `signoff/` | the sign-off configurations of the library (`tapline.toml`) and of the receiver and macros (`macro.toml`), their limits and the open items |
-| `benches/` | the receiver and crossing benches of `signoff/macro.toml` |
+| `signoff/` | the sign-off configurations of the library (`tapline.toml`) and of the receiver and macros (`macro.toml`), their limits, the library's own rows (`tapline.spec.toml`) and the open items |
+| `benches/` | the selector and line benches of `signoff/tapline.toml`, and the receiver and crossing benches of `signoff/macro.toml` |
 | `tests/` | unit tests, and `tests/faults/` with the deliberate test bugs that signoff plants |
 | `studies/review/` | ngspice decks of the second design review |
 | `studies/receiver/` | ngspice decks that sized the receiver's Schmitt trigger |
