@@ -653,3 +653,68 @@ library's rows in ``signoff/tapline.spec.toml`` now hold each of them.
        (``tests/test_selector.py``). The drawn cell's ``N`` nets still differ
        by up to 2 fF of wiring, because each crosses the cell on its own
        Metal1 level; see the README, Library rows.
+
+Review of the drawn selector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn ``tapline_mux4_1`` departs from the plan's description: it has three
+select inverters (an ``S0`` inverter on each side, so that only ``S0`` and
+``S1`` cross the NAND4), its NAND4 PMOS stand apart from the stacks, and it is
+76 sites wide. A fresh reviewer, given the requirements, the plan and these
+facts, worked cases through them at ss on the extracted cells of this change,
+with its own decks. Its cases on the code tracks (bit 0 now drives 215 fF, and
+the farthest select settles 1.57 ns after ``CK`` at ss), the width of the other
+slices and the line's least step held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The plan's mux slice (tap, ``tapline_mux4_1``, 8 track sites, tap; 98
+       sites) leaves the NAND4's stacks up to 21.4 µm from the nearest ptap,
+       2.7 µm of them more than 20 µm from both. The kit's LU.b deck flags
+       nothing, because it judges whole Activ shapes that touch no tie.
+     - high
+     - Put the track zone outside the right tap (98 sites, worst 19.44 µm) or
+       give the slice a third tap (105 sites). The routed block places the
+       cell in a 77-site gap between taps (19.68 µm at most).
+     - Open as ``plan:macro:slice_pitch``. The routed block's floorplan is
+       checked by ``tests/test_flow.py`` (every gap between taps within
+       20 µm of a tie).
+   * - R2
+     - With the leaves in the plan's slice order, the four tap wires of a
+       group would be 8.5, 8.4, 30.0 and 39.4 µm long, and the line of the
+       ``line`` bench then steps with a spread of 2.22 / 2.04 at tt and
+       2.17 / 2.11 at ss. With equal taps it is 1.05 / 1.12.
+     - high
+     - The tiler draws the tap wires of a group at equal length, as it does
+       the hops and the first-level mux outputs.
+     - Open as ``plan:tool:tiler``. The ``line`` bench states its one tap
+       length and its source.
+   * - R3
+     - ``tapline_sdff_1``'s datasheet quoted 150 fF for the radar load (ten
+       selects of 11 fF); bit 0 now drives eight ``S0`` pins of 22 fF, the
+       track and the next ``D``, about 215 fF.
+     - low
+     - The description file gives 0.215 pF, and the datasheet quotes CK to
+       Q at that load.
+     - ``rebuilt`` in ``signoff/tapline.toml``.
+   * - R4
+     - The pending list and the README still gave the old slice pitch.
+     - low
+     - Both give at least 98 sites and refer to R1.
+     - Read, no run.
+   * - R5
+     - ``make block-timing`` reports only the flip-flops' ``D`` pins, so the
+       block's 2.0 ns bound from ``IN`` to ``OUT`` is not checked at ss. The
+       reviewer's STA gave 0.95 ns at tt and 1.53 ns at ss.
+     - low
+     - Report ``IN`` to ``OUT`` and ``LAST`` at both corners in the chain
+       timing.
+     - Not covered yet; named in the closing note of this change.

@@ -34,7 +34,7 @@ The NAND4's PMOS are drawn apart from its NMOS, two on each side of the stacks, 
 
 `tapline_mux2_1` is the 2:1 multiplexer of the plan: one select inverter, two NAND2 with the data transistor next to the output, and an output NAND2 whose pull-down is two stacks of 0.48 µm in opposite order (`N0` next to `Y` in one, `N1` in the other). The output NAND2 is drawn as a mirror image about its `Y` column, with both PMOS over the middle, between the NAND2 of `D0` on the left and that of `D1` on the right. It is 24 sites wide, against 10 sites for the kit's `sg13g2_mux2_1`.
 
-`tapline_sdff_1` holds one bit of the tap code and passes it to the next flip-flop of the shift chain. It is a master-slave flip-flop with transmission gates. Two inverters make the local clocks `CKB` and `CKI` from `CK`, an inverter buffers `D` into the master, and each latch holds its node through an inverter and a feedback transmission gate, so no gate ever fights another. `Q` is driven by an inverter in two fingers outside the slave loop, because in the radar macro it drives the next flip-flop and a code track of about 230 µm of Metal2 with ten multiplexer select inputs. The cell has no reset, and its state at power-up is unknown until three (bringup) or five (radar) rising `SCK` edges have loaded a code.
+`tapline_sdff_1` holds one bit of the tap code and passes it to the next flip-flop of the shift chain. It is a master-slave flip-flop with transmission gates. Two inverters make the local clocks `CKB` and `CKI` from `CK`, an inverter buffers `D` into the master, and each latch holds its node through an inverter and a feedback transmission gate, so no gate ever fights another. `Q` is driven by an inverter in two fingers outside the slave loop, because in the radar macro it drives the next flip-flop and a code track of about 230 µm of Metal2 with eight multiplexer select inputs. The cell has no reset, and its state at power-up is unknown until three (bringup) or five (radar) rising `SCK` edges have loaded a code.
 
 `tapline_tap_1` is seven sites wide because the `ntap1` PCell draws nBuLay 0.24 µm around its diffusion. Seven sites keep that nBuLay at least 0.75 µm (half of NBL.b) inside each side edge, so taps abut each other, and any cell, with any gap between them.
 
@@ -136,7 +136,7 @@ The main clamp conducts while `VSSD` is above `VSS`, for the whole of a discharg
 
 ### Layout
 
-The receiver is a block of three rows, 31 sites by 3 rows (14.88 µm by 11.34 µm), with LEF class BLOCK, and carries its own `ptap1` and a 1 µm wide `ntap1`. Its rails lie at the row edges (`VSS` at 0 and 7.56 µm, `VDD` at 3.78 µm and 11.34 µm), so it abuts the tap leaves and kit cells of a slice's rows, with the second row flipped. The `VDD` rail at 3.78 µm is drawn only as stubs at the side edges, because the clamps stand across it. Three rows are needed because the resistors are 7.3 µm to 7.82 µm long: two rows leave 6.58 µm for an upright resistor, and lying flat the four of them leave too little width for the trigger beside 5 µm clamp fingers. At 31 sites, a receiver slice needs 31 sites plus two 7-site tap leaves and 8 track sites, 53 in all, so the receiver never sets the slice pitch (at least 63 sites for `tapline_mux4_1`).
+The receiver is a block of three rows, 31 sites by 3 rows (14.88 µm by 11.34 µm), with LEF class BLOCK, and carries its own `ptap1` and a 1 µm wide `ntap1`. Its rails lie at the row edges (`VSS` at 0 and 7.56 µm, `VDD` at 3.78 µm and 11.34 µm), so it abuts the tap leaves and kit cells of a slice's rows, with the second row flipped. The `VDD` rail at 3.78 µm is drawn only as stubs at the side edges, because the clamps stand across it. Three rows are needed because the resistors are 7.3 µm to 7.82 µm long: two rows leave 6.58 µm for an upright resistor, and lying flat the four of them leave too little width for the trigger beside 5 µm clamp fingers. At 31 sites, a receiver slice needs 31 sites plus two 7-site tap leaves and 8 track sites, 53 in all, so the receiver never sets the slice pitch (at least 98 sites for `tapline_mux4_1`).
 
 | Region | Holds |
 | --- | --- |
@@ -289,7 +289,7 @@ Side inputs that cannot change the output in a state are held low instead of bei
 
 A cell with two outputs (`tapline_dly_1`) is measured with the other output unloaded, and each output's energy table holds the whole cell's energy for an input edge. `signoff`'s arcs check compares energy the same way.
 
-Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the six characterised cells that is 67 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, four timing runs and one leakage run of `tapline_mux2_1`, two timing runs and one leakage run of `tapline_dly_1`, nine runs of `tapline_sdff_1`, of which six are constraint searches, and one timing run and one leakage run of `tapline_rx_1`, and besides these three receiver runs of `tapline_rx_1` in all (see Receiver below). The searches start first, because they are the longest. The 57 runs took 370 s of wall time on 8 cores in the CI run of commit b283128 on a clean clone (the 50 runs of the first four cells took 664 s in the CI run of commit 7ecb4ab), and the flip-flop's searches ran 910 transients at tt and 916 at ss.
+Every ngspice run has its own folder under `build/characterise/` and one thread, and the runs of both corners share a pool of as many workers as there are cores. For the six characterised cells that is 67 runs: at each corner 12 timing runs and one leakage run of `tapline_mux4_1`, four timing runs and one leakage run of `tapline_mux2_1`, two timing runs and one leakage run of `tapline_dly_1`, nine runs of `tapline_sdff_1`, of which six are constraint searches, and one timing run and one leakage run of `tapline_rx_1`, and besides these three receiver runs of `tapline_rx_1` in all (see Receiver below). The searches start first, because they are the longest. In the CI run of commit 67513ba on a clean clone, the `characterise` stage of `make test` (extraction, the 67 runs, the Verilog models and the datasheets) took 517 s of wall time on 8 cores, against 356 s for the 57 runs of five cells before the two multiplexers were drawn (commit b04775a). The flip-flop's searches ran 910 transients at tt and 916 at ss in the CI run of commit b283128.
 
 `scripts/write_verilog.py` writes `verilog/CELL.v` from the tt Liberty, with `specify` delays taken at 60 ps and 4 fF. `scripts/write_datasheet.py` writes the one-page datasheets in `doc/datasheets/` from both Liberty files, each beside the nearest kit cell at the same corner.
 
@@ -391,7 +391,9 @@ The `line` bench (`benches/line.py`) chains eight `tapline_dly_1`, feeds taps 0 
 | each 4:1 output to the 2:1 | ten slice heights, 37.80 µm | the same section: equal wires, two groups of five slices and a DCAP slice in the bringup stack |
 | `OUT` | 4 fF | the library's nominal load |
 
-The figures below come from `signoff run signoff/tapline.toml` on the working tree of this change, rising / falling.
+Equal taps are a requirement on the tiler, not a given. With the leaves placed in the plan's slice order, the four tap wires of a group would be 8.5 µm to 39.4 µm long, and the same line would step with a spread of about 2.2 (Design review, Review of the drawn selector, R2).
+
+The figures below come from `signoff run signoff/tapline.toml` in the CI run of commit 67513ba on a clean clone, rising / falling.
 
 | Figure | tt | ss |
 | --- | --- | --- |
@@ -404,11 +406,11 @@ The figures below come from `signoff run signoff/tapline.toml` on the working tr
 | `line_step_spread` | 1.05 / 1.12, open | 1.06 / 1.14, open |
 | `line_step_least` (ps) | 68.8 | 110.3 |
 
-`line_step_spread` is open on the pending list. The 4:1 multiplexer meets its own row, but its `D3` still falls 3.8 ps later than `D0` at tt, and each step of the line carries the difference between the two inputs that it moves between, so the step from tap 2 to tap 3 is the longest and the next the shortest. Each `N` net crosses the cell on its own Metal1 level, and matching them closer would take length tuning that the stick router does not do. The `selector` bench took 6.9 s and 6.3 s a corner and the `line` bench 43 s and 41 s (eight decks in series), on one core each.
+`line_step_spread` is open on the pending list. The 4:1 multiplexer meets its own row, but its `D3` still falls 3.8 ps later than `D0` at tt, and each step of the line carries the difference between the two inputs that it moves between, so the step from tap 2 to tap 3 is the longest and the next the shortest. Each `N` net crosses the cell on its own Metal1 level, and matching them closer would take length tuning that the stick router does not do. In that run the `selector` bench took 8.4 s and 7.8 s a corner and the `line` bench 56 s and 53 s (eight decks in series), on one core each.
 
 The fault `mux4_single_stack` (`tests/faults/mux4_single_stack.patch`) describes and draws the output NAND4 as one full-width stack with `N0` next to `Y` again. The patched cell still routes and matches its schematic, and `mux4_input_spread` must fail on it. In the fault run of the same sign-off the row read 0.062 to 0.133 at tt and ss, and it failed as the entry requires.
 
-`tests/test_selector.py` checks the benches' arithmetic and reading. It also compares the line's step at code 1 with one tt Liberty `A` to `Y` delay of `tapline_dly_1` at the hop load (the wire and the `A` pin) and the slew of `Y`, because tap 1 is one stage further than tap 0 and the two tap inverters differ only in their input slew. At the drawn hop rise and fall are too close to tell a swapped edge, so the test also runs a 180 µm hop, and its tolerance is 8%. On the extraction of this change the step was 74.6 / 72.2 ps against 75.0 / 74.4 ps from the Liberty at the drawn hop, and 214.6 / 188.0 ps against 215.1 / 187.6 ps at the long hop.
+`tests/test_selector.py` checks the benches' arithmetic and reading. It also compares the line's step at code 1 with one tt Liberty `A` to `Y` delay of `tapline_dly_1` at the hop load (the wire and the `A` pin) and the slew of `Y`, because tap 1 is one stage further than tap 0 and the two tap inverters differ only in their input slew. At the drawn hop rise and fall are too close to tell a swapped edge, so the test also runs a 180 µm hop, and its tolerance is 8%. In a run of the test on the extraction of commit 67513ba the step was 74.6 / 72.2 ps against 75.0 / 74.4 ps from the Liberty at the drawn hop, and 214.6 / 188.0 ps against 215.1 / 187.6 ps at the long hop.
 
 ## Routed block
 
@@ -479,15 +481,16 @@ The period of 20 ns (50 MHz) is a usual ceiling for a serial configuration port,
 
 The one extraction serves both corners, because the platform's rules file holds one RC corner, so ss timing has no worst-case wiring.
 
-The figures below come from `make block block-timing` and `signoff run` on the working tree of this change, on this machine's 8 cores (`NUM_CORES` follows `nproc`).
+The figures below come from `make test` in the CI run of commit 67513ba on a clean clone, on this machine's 8 cores (`NUM_CORES` follows `nproc`).
 
 | Figure | Value |
 | --- | --- |
 | Instances | 123: 8 `tapline_dly_1`, 2 `tapline_mux4_1`, 1 `tapline_mux2_1`, 3 `tapline_sdff_1`, 23 `tapline_tap_1`, 74 `sg13g2_fill_2`, 12 `sg13g2_fill_1` |
 | Routing | 0 violations after detailed routing |
+| `block` stage | 171 s of wall time |
 | Setup slack, tt and ss | 5.913 ns and 5.855 ns, both from `SDI` into `bit0` |
 | Hold slack, tt and ss | 0.282 ns and 0.444 ns, both from `bit1` into `bit2` |
-| `routed` check of `signoff run` | 9 s, DRC clean (LU.a and LU.b included) and LVS matched |
+| `routed` check of `signoff run` | 12 s, DRC clean (LU.a and LU.b included) and LVS matched |
 
 `tests/test_chain_slack.py` compares the reported slacks with a hand estimate from the Liberty and the constraints. The setup estimate is the period less the arrival of `SDI` (half a period plus the input delay) and less the greater setup of `D`, and it must lie within 50 ps. The hold estimate is the `CK` to `Q` delay of `bit1` into two `S1` pins and one `D` pin, less the hold of `bit2`, for the worse edge, and it must lie within 15%, because it leaves out the wire and the skew of `SCK`. In the run above the estimates were 5.913 ns and 5.855 ns for setup and 0.284 ns and 0.424 ns for hold, at tt and ss.
 

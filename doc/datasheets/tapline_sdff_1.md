@@ -51,13 +51,13 @@ The kit columns are those of `sg13g2_dfrbpq_1` from CLK to Q.
 | tt | 1 | 187 | 176 | 220 | 174 | 19 | 17 | 19 | 15 |
 | tt | 4 | 194 | 185 | 227 | 182 | 25 | 29 | 24 | 23 |
 | tt | 25 | 231 | 246 | 256 | 233 | 69 | 109 | 48 | 83 |
-| tt | 150 | 429 | 593 | 367 | 509 | 353 | 611 | 182 | 457 |
+| tt | 215 | 531 | 772 | 422 | 653 | 502 | 872 | 257 | 652 |
 | ss | 1 | 288 | 265 | 339 | 264 | 29 | 27 | 30 | 23 |
 | ss | 4 | 299 | 279 | 349 | 276 | 38 | 44 | 37 | 38 |
 | ss | 25 | 356 | 374 | 395 | 360 | 107 | 169 | 75 | 138 |
-| ss | 150 | 664 | 916 | 576 | 821 | 543 | 944 | 297 | 756 |
+| ss | 215 | 823 | 1197 | 667 | 1061 | 771 | 1347 | 419 | 1078 |
 
-In the radar macro Q drives about 230 µm of Metal2 (39 fF at the routing flow's 0.169 fF/µm) and ten multiplexer select inputs of about 11 fF each, about 150 fF. At that load CK to Q takes 429 ps rising and 367 ps falling at tt and 664 ps rising and 576 ps falling at ss.
+In the radar macro Q drives about 230 µm of Metal2 (39 fF at the routing flow's 0.169 fF/µm), the S0 inputs of the eight first-level tapline_mux4_1 (22 fF each at tt) and the next flip-flop's D, about 215 fF. At that load CK to Q takes 531 ps rising and 422 ps falling at tt and 823 ps rising and 667 ps falling at ss.
 
 ### Setup, hold and pulse width
 
