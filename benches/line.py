@@ -6,9 +6,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tapline.characterise import CharacteriseError, run_deck  # noqa: E402
+from tapline.characterise import CharacteriseError  # noqa: E402
 from tapline.receiver import MeasureError, bench_environment  # noqa: E402
-from tapline.selector import (EDGES, UNBOUNDED_RATIO, StepError, delays_ps, line_deck, line_loads,  # noqa: E402
+from tapline.selector import (EDGES, UNBOUNDED_RATIO, StepError, line_deck, line_loads, measure_delays,  # noqa: E402
                               step_ratio, steps)
 
 CODES = range(8)
@@ -50,9 +50,9 @@ def main():
         start = time.monotonic()
         delays = {}
         for code in CODES:
-            run = folder / f"code{code}"
-            output = run_deck(run, line_deck(header, [netlist], vdd, [code], loads))
-            delays[code] = delays_ps(output, [f"code{code}"], vdd, str(run / "ngspice.out"))[f"code{code}"]
+            name = f"code{code}"
+            delays[code] = measure_delays(folder / name, line_deck(header, [netlist], vdd, [code], loads), [name],
+                                          vdd)[name]
             print(f"line: code {code}, {delays[code]['rise']:.1f} ps rising, {delays[code]['fall']:.1f} ps falling",
                   file=sys.stderr, flush=True)
 

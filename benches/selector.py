@@ -6,9 +6,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from tapline.characterise import CharacteriseError, run_deck  # noqa: E402
+from tapline.characterise import CharacteriseError  # noqa: E402
 from tapline.receiver import MeasureError, bench_environment  # noqa: E402
-from tapline.selector import EDGES, MUX2, MUX4, delays_ps, selector_deck, spread, unit_stage_deck  # noqa: E402
+from tapline.selector import EDGES, MUX2, MUX4, measure_delays, selector_deck, spread, unit_stage_deck  # noqa: E402
 
 SELECTORS = (MUX4, MUX2)
 
@@ -37,8 +37,7 @@ def main():
 
         # Measure the unit stage that staggers the data inputs
         print(f"selector: {where}, tapline_dly_1 A to Y at 60 ps and 4 fF", file=sys.stderr, flush=True)
-        output = run_deck(folder / "unit", unit_stage_deck(header, netlist, vdd))
-        unit = delays_ps(output, ["unit"], vdd, str(folder / "unit" / "ngspice.out"))["unit"]
+        unit = measure_delays(folder / "unit", unit_stage_deck(header, netlist, vdd), ["unit"], vdd)["unit"]
         print(f"selector: unit stage {unit['rise']:.1f} ps rising, {unit['fall']:.1f} ps falling", file=sys.stderr)
 
         # Run every input of each selector in one deck
@@ -46,10 +45,9 @@ def main():
         for selector in SELECTORS:
             print(f"selector: {where}, {selector.name}, data inputs one unit stage apart", file=sys.stderr,
                   flush=True)
-            run = folder / selector.name
-            output = run_deck(run, selector_deck(selector, header, netlist, vdd, unit))
-            delays[selector.name] = delays_ps(output, [pin.lower() for pin in selector.data], vdd,
-                                              str(run / "ngspice.out"))
+            delays[selector.name] = measure_delays(folder / selector.name,
+                                                   selector_deck(selector, header, netlist, vdd, unit),
+                                                   [pin.lower() for pin in selector.data], vdd)
 
         lines = figures(unit, delays)
         print(f"selector: {where}: {time.monotonic() - start:.1f} s wall", file=sys.stderr)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tapline.characterise import (DELAY_THRESHOLD, SETTLE_SHARE, SLEW_HIGH, SLEW_LOW, CharacteriseError, read_measures,
-                                  subckt_ports)
+                                  run_deck, subckt_ports)
 from tapline.receiver import MeasureError
 
 # Data edge and output load, the library's nominal point
@@ -336,6 +336,12 @@ def delays_ps(output, names, vdd, source):
                 raise MeasureError(f"{source}: {name} {edge} delay is {delay:.2f} ps, so its output moved before "
                                    "its input")
     return delays
+
+
+def measure_delays(folder, deck, names, vdd):
+    """Run a deck in its own folder and read the named paths' delays from its output."""
+    output = run_deck(folder, deck)
+    return delays_ps(output, names, vdd, str(folder / "ngspice.out"))
 
 
 def spread(delays, what):

@@ -732,15 +732,12 @@ def draw(layout, name, columns, routes, pins, labels):
 
     # Activ runs, ending on diffusion columns
     check_columns(columns)
-    for first, final in n_runs(columns):
+    spans = [(first, final, columns[first].n_activ) for first, final in n_runs(columns)]
+    spans += [(first, final, P_ACTIV) for first, final in p_runs(columns)]
+    for first, final, (bottom, top) in spans:
         left = slot_x(first) - CUT // 2 - CUT_ENCLOSURE
         right = slot_x(final) + CUT // 2 + CUT_ENCLOSURE
-        bottom, top = columns[first].n_activ
         regions[row.ACTIV].insert(box(left, bottom, right, top))
-    for first, final in p_runs(columns):
-        left = slot_x(first) - CUT // 2 - CUT_ENCLOSURE
-        right = slot_x(final) + CUT // 2 + CUT_ENCLOSURE
-        regions[row.ACTIV].insert(box(left, P_ACTIV[0], right, P_ACTIV[1]))
 
     # Gates, tapped up to the lane where the route asks
     taps = {edge_end[1] for edges in routes.values() for edge in edges for edge_end in edge

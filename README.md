@@ -30,7 +30,7 @@ Each cell has a one-page datasheet in `doc/datasheets/` with its delays, energy 
 
 The shared Selector balance study compares stacks of 0.30 µm and 0.48 µm on the schematic. Rerun for this cell, both balanced the inputs to within 0.3 ps at tt and 1.1 ps at ss, but the 0.48 µm stacks double the gate load on each NAND3 and trade 20 ps of rise for 14 ps of fall (149 / 122 ps against 128 / 132 ps at tt), so the cell uses 0.30 µm. The order of the table is also mirror-symmetric: reading the stacks from the right, with `N0` and `N3` and `N1` and `N2` exchanged, gives the same stacks, so the cell is drawn as a mirror image about its middle. The NAND3 of `D0` and `D1` sit on the left around the `S1` inverter, those of `D2` and `D3` on the right around an `S0` inverter, each pair with its outputs at the outer ends, and the NAND4 between them. Each side makes its own `S0B`, so only `S0` and `S1` cross the NAND4.
 
-The NAND4's PMOS are drawn apart from its NMOS, two on each side of the stacks, because gates under a PMOS can be reached from the channel only. The cell is 76 sites wide (90 columns of 0.40 µm), against 21 sites for the kit's `sg13g2_mux4_1` and 41 for the first drawing (48 columns). The stacks take 33 columns where one stack took 9, the PMOS apart from them 14 columns with their gaps, and the `S1` inverter between the left NAND3 4 more. Every `N` net crosses the cell, so the wiring adds 54 ps to 60 ps to the schematic's delay at tt (190 / 186 ps from `D0` at 60 ps and 4 fF in the tt Liberty, against 128 / 132 ps on the schematic), and the datasheet gives the extracted figures.
+The NAND4's PMOS are drawn apart from its NMOS, two on each side of the stacks, because gates under a PMOS can be reached from the channel only. The cell is 76 sites wide (90 columns of 0.40 µm), against 21 sites for the kit's `sg13g2_mux4_1` and 41 for the first drawing (48 columns). The stacks take 33 columns where one stack took 9, the PMOS apart from them 14 columns with their gaps, and the `S1` inverter between the left NAND3 4 more. Every `N` net crosses the cell, so the wiring adds 54 ps to 60 ps to the schematic's delay at tt (190 / 186 ps from `D0` at 60 ps and 4 fF in the tt Liberty of commit 67513ba, against 128 / 132 ps on the schematic in the rerun study), and the datasheet gives the extracted figures.
 
 `tapline_mux2_1` is the 2:1 multiplexer of the plan: one select inverter, two NAND2 with the data transistor next to the output, and an output NAND2 whose pull-down is two stacks of 0.48 µm in opposite order (`N0` next to `Y` in one, `N1` in the other). The output NAND2 is drawn as a mirror image about its `Y` column, with both PMOS over the middle, between the NAND2 of `D0` on the left and that of `D1` on the right. It is 24 sites wide, against 10 sites for the kit's `sg13g2_mux2_1`.
 
