@@ -321,6 +321,24 @@ def row_gaps(sites, rows, distance, tap):
     return gaps
 
 
+def farthest_from_tie(gap_sites, inset):
+    """Distance in um from the middle of a gap between taps to the tie of the tap at either end."""
+    return gap_sites / 2 * SITE_WIDTH + inset
+
+
+@pytest.mark.parametrize("gap, within", [(78, True), (79, False)])
+def test_a_gap_just_past_the_latch_up_rule_fails(gap, within):
+    # The tap draws its ties 1.20 um inside its edges, so 78 sites is the widest gap that holds
+    assert (farthest_from_tie(gap, 1.20) <= LATCH_UP_DISTANCE) == within
+
+
+def test_taps_fall_as_tapcell_places_them():
+    # 98-site rows at a 42-site distance: outer rows every 42 sites, odd rows with a 77-site gap at the left
+    assert row_taps(98, 7, 0, 42, 7) == [0, 42, 84, 91]
+    assert row_gaps(98, 7, 42, 7)[1] == [77, 0]
+    assert row_gaps(98, 7, 42, 7)[2] == [35, 42]
+
+
 def test_tap_distance_in_whole_sites():
     distance = float(config_value("TAP_DISTANCE"))
     sites = distance / SITE_WIDTH
@@ -335,7 +353,7 @@ def test_every_gap_between_taps_within_latch_up_rule():
 
     # Measure from the middle of the widest gap to the tie of the tap at either end
     for index, gaps in enumerate(row_gaps(sites, rows, distance, lef_sites(TAP))):
-        farthest = max(gaps) / 2 * SITE_WIDTH + inset
+        farthest = farthest_from_tie(max(gaps), inset)
         print(f"row {index}: gaps of {gaps} sites, widest middle {farthest:.2f} um from a tie")
         assert farthest <= LATCH_UP_DISTANCE
 
