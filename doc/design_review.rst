@@ -563,8 +563,9 @@ the shared plan sized the fix, and its figures below come from a rerun of its
 Crossing bench
 --------------
 
-Building the crossing bench on the extracted receivers raised one more case.
-It was found by a run, not by a reviewer, and the plan is not changed yet.
+Building the crossing bench on the extracted receivers raised one more case
+(X1), and a run of the block on extracted leaves raised another (X2). Both
+were found by runs, not by a reviewer, and neither has changed the plan.
 
 .. list-table::
    :header-rows: 1
@@ -595,6 +596,12 @@ It was found by a run, not by a reviewer, and the plan is not changed yet.
        ``crossing_oxide``, open as ``macro:spec:crossing_oxide``.
        ``tests/test_crossing.py`` checks that a later peak counts where it is
        worse and that a run whose discharge has not ended fails.
+   * - X2
+     - With the quiet supply at 1.32 V, the digital supply at 1.08 V and
+       ``VSSD`` 0.2 V below ``VSSQ``, no code loads at ss and −40 °C.
+     - medium
+     - The documents take the digital supply at ``VDD``.
+     - No bench.
 
 Selector review
 ---------------

@@ -117,7 +117,7 @@ Poly pads of one net that the route leaves closer than Gat.b are joined into one
 
 | Port | Direction | Connects to |
 | --- | --- | --- |
-| `A` | input | the digital driver of `SDI` or `SCK`, which swings between `VSSD` and the digital supply |
+| `A` | input | the digital driver of `SDI` or `SCK`, which swings between `VSSD` and the digital supply, taken at the quiet supply's voltage of each corner (1.08 V at ss, 1.2 V at tt, 1.32 V at ff) |
 | `Y` | output | `D` or `CK` of the select flip-flops |
 | `VDD`, `VSS` | supply | the quiet supply `VDDQ` and `VSSQ` |
 | `VSSD` | bias | the digital ground, sensed by a wire that carries no supply current |
@@ -177,7 +177,7 @@ In `rx_ground_step`, each edge meets the step that pushes `A` back across the th
 | `sck_single_shift` | exactly one rising `Y` edge per rising edge on `A` | tt, ss, ff |
 | `sck_no_false_shift` | no rising `Y` edge per falling edge on `A` | tt, ss, ff |
 
-The thresholds are bound at ss only, because the limits there (0.1 V inside the swing of a driver on a ground 0.2 V away, at 1.08 V) are the tightest.
+The thresholds are bound at ss only, because the limits there (0.1 V inside the swing of a driver on a ground 0.2 V away, at 1.08 V) are the tightest while the digital supply sits at the quiet supply's voltage. With the quiet supply at 1.32 V, the digital supply at 1.08 V and `VSSD` 0.2 V below `VSSQ`, the receiver fails to pass `SCK` at ss and −40 °C, so no code loads.
 
 The figures below come from `signoff run signoff/macro.toml` in the CI run of commit b283128 on a clean clone (SIGNOFF PASS). That run took 93 s of wall time on 8 cores, of which the three benches took 79 s together. Each `rx_ground_step` run took 67 s to 72 s, each `rx_hysteresis` run 5 s to 10 s and each `rx_offset` run 1 s to 4 s, all sharing the cores. Each threshold moves by at most 4 mV between the three `VSSD` offsets, and the table gives the figures with `VSSD` level with `VSS`.
 
